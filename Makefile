@@ -5,13 +5,16 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/cauvo.toml
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists venv
+.PHONY: all build netlists venv vco check test signoff pending headroom review clean
 
-all: netlists
+all: build
+
+build: venv netlists
 
 # Python tools
 venv: $(VENV)/.done
@@ -29,3 +32,37 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# Main job: the VCO at the 100 kHz setting, typical corner
+vco: build
+	signoff sim $(CONFIG) oscillation --corner tt --out build/signoff/vco
+	$(PY) -m measure.plot build/signoff/vco/spec/oscillation/tt/oscillation.txt build/vco.png
+
+# Tests and sign-off
+check: test pending signoff
+
+test: build
+	$(PY) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Design review runs, recorded in doc/design_review.rst
+headroom: build
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) headroom --corner $$corner --out build/signoff/headroom-$$corner || exit 1; \
+	done
+
+review: build
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) oscillation --corner $$corner --out build/signoff/review-osc-$$corner || exit 1; \
+	  signoff sim $(CONFIG) linear_range --corner $$corner --out build/signoff/review-lr-$$corner || exit 1; \
+	  signoff sim $(CONFIG) mirror_step --corner $$corner --out build/signoff/review-step-$$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

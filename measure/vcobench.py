@@ -1,0 +1,290 @@
+"""VCO benches: tuning ends, distortion, oscillation, supply and wake-up"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .signal import _half_swing, amplitude, envelope_at, frequency, quadrature_error, rising_crossings, thd
+from .waves import MeasureError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+LOAD = "0.2p"
+RELEASE = 2e-6
+BOLTZMANN_OVER_Q = 8.617333e-5
+SLOPE_FACTOR = 1.3
+TOLERANCE = 0.05
+ATTEMPTS = 5
+SEQUENCER_CELLS = ROOT / "build" / "rtl" / "cauvo_sequencer.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CLOCK_HZ = 32768.0
+
+
+@dataclass
+class Corner:
+    """What signoff tells a command bench."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    name: str
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "?"))
+        except KeyError as missing:
+            raise MeasureError(f"{missing.args[0]} is not set: run this through signoff") from None
+
+    @property
+    def thermal_voltage(self):
+        return BOLTZMANN_OVER_Q * (self.temp + 273.15)
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# Decks
+
+def vco_deck(corner, title, vctrl, analysis, saved, top=False, sources=""):
+    """A deck around cauvo_vco (or cauvo_top), each output loaded by the rated capacitance."""
+    cells = [f".include {corner.header}", f".include {corner.netlist}", f".include {ROOT}/netlist/cauvo_gmp.spice",
+             f".include {ROOT}/netlist/cauvo_vco.spice"]
+    if top:
+        cells += [f".include {KIT_CELLS}", f".include {SEQUENCER_CELLS}", f".include {ROOT}/netlist/cauvo_top.spice"]
+    lines = [f"* {title}", *cells, "",
+             "* Supply and control pin",
+             "vsupply vdd 0 {vdd}",
+             f"vcontrol control 0 {vctrl:.6f}",
+             "rcontrol control vctrl 1k",
+             "ccontrol vctrl 0 1p"]
+    if top:
+        lines += ["xdut vctrl out_i out_q pd clk rst_n ready vdd 0 cauvo_top"]
+    else:
+        lines += ["", "* Sequencer stand-in drives, through 1 kohm with 2 ns edges",
+                  "vsleep sleep_drive 0 0",
+                  "rsleep sleep_drive sleep 1k",
+                  f"vpreset preset_drive 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 2e-9:g} 0)",
+                  "rpreset preset_drive preset 1k",
+                  "xvco vctrl out_i out_q sleep preset vdd 0 cauvo_vco"]
+    lines += [sources, "* Rated output load", f"cloadi out_i 0 {LOAD}", f"cloadq out_q 0 {LOAD}", "",
+              ".control", "set num_threads=1", analysis, f"wrdata {title}.txt {saved}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(corner, title, text):
+    """Run one deck in the run folder; any ngspice error fails the bench."""
+    deck = corner.folder / f"{title}.sp"
+    log = corner.folder / f"{title}.log"
+    deck.write_text(text)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted|singular matrix).*$", output)
+    if done.returncode or trouble:
+        raise MeasureError(f"ngspice failed on {deck.name} ({trouble[0].strip() if trouble else f'exit {done.returncode}'}); see {log}")
+    return corner.folder / f"{title}.txt"
+
+
+# Control voltage search
+
+def tuning_curve(corner):
+    """(vctrl, vg2 - vg1o) from a DC sweep of the control voltage with the preset held."""
+    analysis = f"dc vcontrol 0 {corner.vdd:.4f} 0.005"
+    path = simulate(corner, "tuning", vco_deck(corner, "tuning", 0.0, analysis, "v(xvco.vg2)-v(xvco.vg1o)"))
+    controls, (steps,) = read_wrdata(path, 1)
+    return controls, steps
+
+
+def transient(corner, title, vctrl, cycles, expected, saved="v(out_i) v(out_q)", extra=""):
+    stop = RELEASE + cycles / expected
+    step = 1 / (expected * 200)
+    analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
+    path = simulate(corner, title, vco_deck(corner, title, vctrl, analysis, saved, sources=extra))
+    return path, stop
+
+
+def probe(corner, title, vctrl, expected):
+    """Frequency at one control voltage, from a short run; a lower frequency than expected gets one longer run."""
+    for stretch in (1, 4):
+        path, stop = transient(corner, f"{title}_{stretch}", vctrl, 6 * stretch, expected)
+        scale, (first, _) = read_wrdata(path, 2, stop=stop)
+        try:
+            return frequency(scale, first, start=RELEASE + 1 / expected)
+        except MeasureError:
+            say(f"{title}: fewer cycles than expected at {vctrl:.4f} V, trying a longer run")
+    raise MeasureError(f"no oscillation at vctrl = {vctrl:.4f} V")
+
+
+def find_setting(corner, target):
+    """The control voltage for `target` Hz, within 5%, by log-linear steps along the tuning curve."""
+    controls, steps = tuning_curve(corner)
+    rising = np.flatnonzero(np.diff(steps) > 1e-4)
+    if len(rising) < 10:
+        raise MeasureError("vg2 does not follow the control voltage")
+    low, high = rising[0], rising[-1] + 1
+    controls, steps = controls[low:high + 1], np.maximum.accumulate(steps[low:high + 1])
+    top = probe(corner, "top", controls[-1], 1.5e6)
+    say(f"{corner.name}: {top / 1e6:.4g} MHz at vctrl = {controls[-1]:.4f} V, the top of the tuning curve")
+    slope = 1 / (SLOPE_FACTOR * corner.thermal_voltage)
+    known = (steps[-1], top)
+    wanted = steps[-1] + math.log(target / top) / slope
+    for attempt in range(ATTEMPTS):
+        vctrl = float(np.interp(wanted, steps, controls))
+        found = probe(corner, f"search{attempt}", vctrl, target)
+        reached = float(np.interp(vctrl, controls, steps))
+        say(f"{corner.name}: {found:.5g} Hz at vctrl = {vctrl:.4f} V")
+        if abs(found / target - 1) <= TOLERANCE:
+            return vctrl, found
+        if abs(reached - known[0]) > 1e-3 and found != known[1]:
+            slope = math.log(found / known[1]) / (reached - known[0])
+        if slope <= 0:
+            raise MeasureError("the frequency does not rise with the control voltage")
+        known = (reached, found)
+        wanted = reached + math.log(target / found) / slope
+    raise MeasureError(f"no control voltage gave {target:g} Hz within 5% in {ATTEMPTS} runs")
+
+
+# Benches
+
+def bench_tune(corner, end):
+    """Frequency at one end of the control range, reported only where the oscillation holds its amplitude."""
+    vctrl = 0.0 if end == "low" else corner.vdd
+    expected = 60.0 if end == "low" else 1.5e6
+    cycles = 12
+    path, stop = transient(corner, f"tune_{end}", vctrl, cycles, expected)
+    scale, (first, _) = read_wrdata(path, 2, stop=stop)
+    frequency_found = frequency(scale, first, start=RELEASE)
+    if frequency_found < expected * 0.6:
+        path, stop = transient(corner, f"tune_{end}_long", vctrl, cycles * expected / frequency_found * 1.2, expected)
+        scale, (first, _) = read_wrdata(path, 2, stop=stop)
+        frequency_found = frequency(scale, first, start=RELEASE)
+    swings = _swings(scale, first, RELEASE)
+    if len(swings) < 8:
+        raise MeasureError(f"only {len(swings)} whole cycles after the preset")
+    held = swings[-1] / swings[1]
+    say(f"{corner.name}: amplitude {1e3 * swings[1]:.1f} mV in cycle 2, {1e3 * swings[-1]:.1f} mV in cycle {len(swings)}")
+    print(f"amplitude_first_mv = {1e3 * swings[1]:.4g}")
+    print(f"amplitude_last_mv = {1e3 * swings[-1]:.4g}")
+    if held < 0.75 or swings[-1] < 0.025:
+        raise MeasureError(f"the oscillation dies: amplitude fell to {held:.0%} of cycle 2 over {len(swings)} cycles")
+    print(f"f_hz = {frequency(scale, first, cycles=len(swings) // 2):.6g}")
+
+
+def _swings(scale, values, start):
+    """Half swings of the whole cycles after start."""
+    keep = scale >= start
+    crossings = rising_crossings(scale[keep], values[keep], hysteresis=0.05)
+    return [_half_swing(scale, values, first, last) for first, last in zip(crossings[:-1], crossings[1:])]
+
+
+def bench_thd(corner, target):
+    vctrl, _ = find_setting(corner, target)
+    settle, measured = 10, 30
+    path, stop = transient(corner, "thd", vctrl, settle + measured, target)
+    scale, (first, second) = read_wrdata(path, 2, stop=stop)
+    start = RELEASE + settle / target
+    figures = {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=start),
+               "thd_i_dbc": thd(scale, first, start=start), "thd_q_dbc": thd(scale, second, start=start)}
+    figures["thd_dbc"] = max(figures["thd_i_dbc"], figures["thd_q_dbc"])
+    return figures
+
+
+def bench_oscillation(corner, target):
+    vctrl, _ = find_setting(corner, target)
+    settle, measured = 30, 10
+    path, stop = transient(corner, "oscillation", vctrl, settle + measured, target)
+    scale, (first, second) = read_wrdata(path, 2, stop=stop)
+    start = RELEASE + settle / target
+    amplitudes = [amplitude(scale, values, start=start) for values in (first, second)]
+    return {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=start), "amplitude_i_mv": 1e3 * amplitudes[0],
+            "amplitude_q_mv": 1e3 * amplitudes[1], "amplitude_mv": 1e3 * min(amplitudes),
+            "quadrature_error_deg": quadrature_error(scale, first, second, start=start)}
+
+
+def bench_supply(corner, target):
+    vctrl, _ = find_setting(corner, target)
+    settle, measured = 10, 20
+    path, stop = transient(corner, "supply", vctrl, settle + measured, target, saved="v(out_i) i(vsupply)")
+    scale, (first, current) = read_wrdata(path, 2, stop=stop)
+    crossings = rising_crossings(scale, first)
+    crossings = crossings[crossings >= RELEASE + settle / target]
+    if len(crossings) < 11:
+        raise MeasureError("too few whole cycles to average the supply current")
+    keep = (scale >= crossings[0]) & (scale <= crossings[-1])
+    mean = -np.trapezoid(current[keep], scale[keep]) / (scale[keep][-1] - scale[keep][0])
+    return {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=crossings[0]), "current_ua": 1e6 * mean}
+
+
+def bench_wakeup(corner, target):
+    """pd falls 20 ns after a rising clk edge, so the preset is held for the longest time."""
+    vctrl, _ = find_setting(corner, target)
+    period = 1 / CLOCK_HZ
+    edge = 2e-9
+    falls = 3 * period + 20e-9
+    later, final = 200e-6, 1000e-6
+    stop = falls + final + 12 / target
+    sources = "\n".join([
+        "* Always-on clock, reset and power-down request, through 1 kohm with 2 ns edges",
+        f"vclock clock_drive 0 pulse(0 {{vdd}} {period / 2:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        "rclock clock_drive clk 1k",
+        "vreset reset_drive 0 {vdd}",
+        "rreset reset_drive rst_n 1k",
+        f"vpd pd_drive 0 pwl(0 {{vdd}} {falls:.6g} {{vdd}} {falls + edge:.6g} 0)",
+        "rpd pd_drive pd 1k",
+        "cready ready 0 10f"])
+    deck = vco_deck(corner, "wakeup", vctrl, f"tran {1 / (target * 200):.4g} {stop:.6g} 0 {1 / (target * 200):.4g}",
+                    "v(out_i) v(out_q) v(xdut.preset)", top=True, sources=sources)
+    path = simulate(corner, "wakeup", deck)
+    scale, (first, second, preset) = read_wrdata(path, 3, stop=stop)
+    released = _falling_edge(scale, preset, corner.vdd / 2, falls)
+    errors = []
+    for values in (first, second):
+        settled = amplitude(scale, values, cycles=10)
+        early = envelope_at(scale, values, falls + later, start=released)
+        errors.append(100 * abs(early / settled - 1))
+    return {"vctrl_v": vctrl, "release_us": 1e6 * (released - falls), "amplitude_error_pct": max(errors)}
+
+
+def _falling_edge(scale, values, level, after):
+    below = np.flatnonzero((scale > after) & (values < level))
+    if len(below) == 0:
+        raise MeasureError("preset was never released")
+    return float(scale[below[0]])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m measure.vcobench")
+    parser.add_argument("bench", choices=["tune", "thd", "oscillation", "supply", "wakeup"])
+    parser.add_argument("--end", choices=["low", "high"], help="tune: the end of the control range")
+    parser.add_argument("--target", type=float, help="the frequency setting in Hz")
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        if args.bench == "tune":
+            bench_tune(corner, args.end)
+            return 0
+        if args.target is None:
+            raise MeasureError(f"{args.bench} needs --target")
+        function = {"thd": bench_thd, "oscillation": bench_oscillation, "supply": bench_supply, "wakeup": bench_wakeup}[args.bench]
+        for key, value in function(corner, args.target).items():
+            print(f"{key} = {value:.6g}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* Cauvo quadrature VCO
+
+.subckt cauvo_vco vctrl out_i out_q sleep preset vdd vss
+
+* Supply gate and integrator preset
+xpower sleep preset out_i out_q vcm vpre vdda vdd vss cauvo_power
+
+* Bias and tuning
+xbias vbp vbpl vrefm vcm vpre vg1o vdda vss cauvo_bias
+xtune vctrl vg1o vg2 vg2p vbp vdda vss cauvo_tune
+
+* Integrator loop, I from Q and Q from minus I
+xgmo1 out_q vcm out_i vg1o vg2 vrefm vbp vdda vss cauvo_ota
+xgmo2 vcm out_i out_q vg1o vg2 vrefm vbp vdda vss cauvo_ota
+
+* Negative conductance on I
+xgmp out_i vcm out_i vg1o vg2p vrefm vbpl vdda vss cauvo_gmp
+
+* Integrating capacitors, 4 x 0.378 pF each, top plate on the signal side
+xrzi out_i ci vss sky130_fd_pr__res_high_po_0p35 l=3    $ Rz Cint near the mirror loop delay, about 5 ns
+xci1 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xci2 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xci3 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xci4 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xrzq out_q cq vss sky130_fd_pr__res_high_po_0p35 l=3    $ matches the I side
+xcq1 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xcq2 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xcq3 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xcq4 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+
+* Estimated wire loads
+cwi out_i vss 40f    $ three OTA pins, the switch and the pin route
+cwq out_q vss 30f
+cwcm vcm vss 30f
+cwg2 vg2 vss 15f
+cwg2p vg2p vss 10f
+cwg1 vg1o vss 20f
+cwa vdda vss 50f
+
+.ends cauvo_vco
