@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the requirements and
+the plan. The first review found the eight faults of the first table, and the plan was fixed
+before any circuit was drawn. The second review came later and found the five cases of the
+second table, which were taken into the first transistor-level cut. Each row names the bench or
+make target that covers it. The results of those runs are in the README and in
+``doc/failures.md``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - gmp in the same cell at K/11 put the amplitude near 0.5 V, clipping every output.
+     - serious
+     - gmp runs at a twentieth of the tail current with light degeneration, so its knee is near
+       1.2 x 2 n UT, and it is set to 1.5 times the net loss. gmo's linear range is raised to
+       150 mV.
+     - ``oscillation`` at three corners (``make review``), ``linear_range`` printing the 10%
+       points of gmo and gmp side by side, the THD rows.
+   * - The mirror loop had 11 to 23 degrees of phase margin at Iss/20, because the pole at the
+       common source S was left out.
+     - serious
+     - Cc from D1 to S, sized at Iss/20 and the least K, bandwidth rechecked at Iss/2 and K = 1.
+       M1 and M2 share source diffusion.
+     - ``mirror_loop`` at its four points and at the gmp bias, ``mirror_step`` (an Iin step at
+       Iss/20), at three corners.
+   * - A fixed control range could not follow the threshold of M1, which moves 0.135 V over the
+       corners.
+     - serious
+     - vg1o comes from a replica that holds S at 0.20 V, cauvo_tune clamps vg2 at vg1o, the
+       input pairs are lvt devices, and gmp has its own vg2p.
+     - ``make headroom`` (Vds of every M1 and M2 against 4 UT at ss_cold and ff_hot at both ends
+       of vctrl, and a vctrl sweep from 0 to vdd), ``tune_low`` and ``tune_high`` at every corner.
+   * - The wake-up budget used a hard-limiter envelope time constant, 6.6 periods instead of
+       about 17.
+     - serious
+     - The time constant is taken from the describing function, and A0 is a PTAT voltage within
+       20% of the settled amplitude.
+     - ``wakeup`` with pd falling 20 ns after a rising clk edge, at three corners.
+   * - bias_startup on a 100 us supply ramp could not meet 20 us.
+     - moderate
+     - settle_us is timed from the 50% point of sleep with vdd steady. The ramp and short pd
+       pulses are printed as separate figures.
+     - ``bias_startup`` at three corners.
+   * - Ten sequencer flops broke the power-down budget at ff_hot.
+     - moderate
+     - Three flops, sleep taken from pd without a register, and a state table.
+     - ``power_down`` with the analog rail and the sequencer on their own sources,
+       ``sequencer_tb``.
+   * - The exponential law bends by up to 25% over the range, so a model anchored at K = 1 misses.
+     - moderate
+     - The model's tuning law is fitted from a block sweep over the whole range.
+     - ``model`` at both ends and the middle of vctrl (not built yet).
+   * - The CI budget left out the planted faults.
+     - moderate
+     - Faults are aimed at short benches (mirror_loop, tune_high, the layout's LVS,
+       sequencer_tb).
+     - The CPU time of a whole ``signoff run``, recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - gmp in the same cell at a twentieth of the current has a mirror loop of about 1.5 MHz,
+       so its in-phase conductance falls to 0.69 at 1 MHz and the oscillation can die at K = 1.
+     - serious
+     - gmp has its own cell, cauvo_gmp, with M1, M2, Cc and the unity mirrors scaled to its
+       current, so its mirror loop keeps the gmo bandwidth.
+     - ``mirror_loop`` at the gmp bias, ``thd_1m`` and ``tune_high`` amplitudes.
+   * - The frequency rows could pass on a ring that decays from the preset.
+     - serious
+     - ``tune_low`` and ``tune_high`` run 12 cycles and report a frequency only while the
+       amplitude of the last cycle is at least 75% of the second cycle's and at least 25 mV.
+     - ``tune_low``, ``tune_high`` and their mismatch rows.
+   * - The 20% tolerance of gmp over the loss moves the amplitude from 77 to 167 mV and slows
+       the wake-up envelope.
+     - moderate
+     - Open. The ratio is measured over the corners, and the amplitude is held by the
+       ``main_amplitude`` and ``wake_amplitude`` rows.
+     - ``oscillation`` and ``wakeup`` at three corners.
+   * - A fixed low end of vctrl gave far below 1 Hz at ss_cold, where leakage and gmin stop the
+       oscillation.
+     - serious
+     - cauvo_tune clamps vg2 from below too, a PTAT step of n UT ln 20000 under vg1o, so the low
+       end is near 85 Hz at every corner.
+     - ``tune_low`` at every corner and under mismatch.
+   * - The outputs are bare integrator nodes with no rated load.
+     - moderate
+     - The rated load is 0.2 pF on each output, capacitive only, included in C when sizing, and
+       connected in every VCO bench.
+     - Every VCO bench.

@@ -1,0 +1,75 @@
+# Cauvo
+
+Cauvo is a quadrature OTA-C sinusoidal VCO, built as a hard macro on SKY130 for a wearable
+bio-impedance spectroscopy chip. One control voltage sweeps it from below 1 kHz to above 1 MHz.
+Two integrators in a loop give the sine (out_i) and cosine (out_q) outputs, and a third OTA (gmp)
+acts as a negative conductance that sustains and limits the oscillation. The transconductance of
+each OTA is tuned by exponential current mirrors in weak inversion, while its tail current stays
+at its maximum. The linear input range of the OTAs, and with it the distortion, therefore stays
+flat over the tuning range. Between measurement bursts the macro gates its own analog supply,
+and it wakes from a preset integrator state.
+
+The mirror is the active-input type of "A 7-Decades Tuning Range CMOS OTA-C Sinusoidal VCO"
+(Serrano-Gotarredona and Linares-Barranco, section I): a small amplifier drives the common
+source of a weak-inversion pair, so the mirror gain is K = exp((vg2 - vg1)/(n UT)). The OTA is
+the constant-linear-range OTA of section II of that paper, and the oscillator is the one of its
+section III.
+
+## Block diagram
+
+```
+  pd, clk, rst_n --> cauvo_sequencer --sleep--> cauvo_power header --> vdda (gated)
+                                     --preset-> cauvo_power switches: I to vpre, Q to vcm
+                                     --ready
+
+  vdda --> cauvo_bias --> vbp, vbpl, vrefm, vcm, vpre, vg1o
+  vctrl --> cauvo_tune --> vg2 (clamped between vg1o - n UT ln 20000 and vg1o), vg2p
+
+        +--> gmo1 (inp Q, inn vcm) --> I --+-- Rz -- Cint -- vss        out_i = I
+        |                                  +<-- gmp (inp I, inn vcm, out I)
+        +--- Q <-- gmo2 (inp vcm, inn I) <-+
+             +-- Rz -- Cint -- vss                                       out_q = Q
+
+  cauvo_ota (gmo1, gmo2): degenerated lvt PMOS pair, each drain into a cauvo_exp_mirror,
+  one mirror output through a PMOS unity mirror to out, the other straight to out: gm = K Gm0.
+  cauvo_gmp: the same topology scaled to a twentieth of the current, on vbpl and vg2p.
+```
+
+## Blocks
+
+| Block | Source | Ports |
+|---|---|---|
+| cauvo_mirror_amp | xschem/cauvo_mirror_amp.sch | inp inn out vbp vdd vss |
+| cauvo_bias | xschem/cauvo_bias.sch | vbp vbpl vrefm vcm vpre vg1o vdd vss |
+| cauvo_tune | xschem/cauvo_tune.sch | vctrl vg1o vg2 vg2p vbp vdd vss |
+| cauvo_power | xschem/cauvo_power.sch | sleep preset i q vcm vpre vdda vdd vss |
+| cauvo_exp_mirror | netlist/cauvo_exp_mirror.spice | iin iout vg1 vg2 vrefm vbp a s vdd vss |
+| cauvo_ota | netlist/cauvo_ota.spice | inp inn out vg1 vg2 vrefm vbp vdd vss |
+| cauvo_gmp | netlist/cauvo_gmp.spice | inp inn out vg1 vg2 vrefm vbp vdd vss |
+| cauvo_vco | netlist/cauvo_vco.spice | vctrl out_i out_q sleep preset vdd vss |
+| cauvo_sequencer | rtl/cauvo_sequencer.sv | clk rst_n pd sleep preset ready |
+| cauvo_top | netlist/cauvo_top.spice | vctrl out_i out_q pd clk rst_n ready vdd vss |
+
+Each output is rated for a capacitive load of 0.2 pF, which every VCO testbench connects.
+
+## Results
+
+RESULTS
+
+## Using the project
+
+The project needs the tools of the `chip` machine: ngspice, xschem, Yosys, Icarus Verilog,
+OpenROAD with its flow scripts, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. It also
+needs `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
+signed off. Python packages (numpy, scipy, matplotlib, pytest) are installed into a virtual
+environment under `build/` by the first `make`.
+
+| Command | What it does |
+|---|---|
+| `make vco` | The main job: builds everything and runs the VCO at the 100 kHz setting at the typical corner, writing `build/vco.png` with both outputs. |
+| `make check` | Runs the tests: pytest on the measurement package, the open items of `signoff/pending`, and `signoff run signoff/cauvo.toml` whole. |
+
+Other targets: `make headroom` and `make review` repeat the runs of the design review, and
+`signoff sim signoff/cauvo.toml BENCH --corner tt` runs one testbench at one corner.
+
+Everything that is built goes under `build/`. CI runs `.ci/run`, which calls `make check`.
