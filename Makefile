@@ -10,11 +10,11 @@ CONFIG := signoff/cauvo.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists venv vco check test signoff pending headroom review clean
+.PHONY: all build netlists rtl venv vco check test signoff pending headroom review clean
 
 all: build
 
-build: venv netlists
+build: venv netlists rtl
 
 # Python tools
 venv: $(VENV)/.done
@@ -32,6 +32,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# Sequencer gates as kit cells
+rtl: build/rtl/cauvo_sequencer.spice
+
+build/rtl/cauvo_sequencer.v: rtl/cauvo_sequencer.sv flow/synth.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c flow/synth.tcl
+
+build/rtl/cauvo_sequencer.spice: build/rtl/cauvo_sequencer.v flow/netlist_spice.py
+	$(PYTHON) flow/netlist_spice.py $< $@
 
 # Main job: the VCO at the 100 kHz setting, typical corner
 vco: build

@@ -7,7 +7,10 @@ import re
 import sys
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+PORTS = ["clk", "rst_n", "pd", "sleep", "preset", "ready"]
 SUPPLIES = ["vdd", "vss"]
+OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK"}
+CONSTANT = re.compile(r"\d*'[bBhHdD][0-9a-fA-FxXzZ]+")
 
 
 def kit_pin_orders(path):
@@ -46,7 +49,7 @@ def parse_verilog(path):
     for cell, instance, connections in pattern.findall(body):
         pins = {}
         for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", connections):
-            pins[pin] = net_name(net) if net.strip() else ""
+            pins[pin] = net.strip()
         instances.append((cell, net_name(instance), pins))
     return name, ports, aliases, instances
 
@@ -55,6 +58,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("verilog")
     parser.add_argument("spice")
+    parser.add_argument("--ports", nargs="+", default=PORTS,
+                        help="port order of the subcircuit, before vdd and vss")
     parser.add_argument("--kit", default=os.path.join(
         os.environ.get("PDK_ROOT", "/opt/pdk"),
         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
@@ -64,25 +69,30 @@ def main():
     name, ports, aliases, instances = parse_verilog(args.verilog)
     print(f"read {len(instances)} cells of {name} from {args.verilog}")
 
-    # Merge assigned nets, keeping the port name
-    canonical = {}
-    for left, right in aliases.items():
-        if re.fullmatch(r"\d*'[bh][01]", right):
-            sys.exit(f"constant assign on {left}: map it to a tie cell first")
-        right = net_name(right)
-        names = {canonical.get(left, left), canonical.get(right, right)}
-        on_ports = [net for net in names if net in ports]
-        if len(on_ports) > 1:
-            sys.exit(f"ports {' '.join(on_ports)} are joined: buffer them in synthesis")
-        keep = on_ports[0] if on_ports else sorted(names)[0]
-        for net, target in list(canonical.items()):
-            if target in names:
-                canonical[net] = keep
-        for net in names | {left, right}:
-            canonical[net] = keep
+    # Keep the agreed port order, whatever order the netlist lists them in
+    if sorted(ports) != sorted(args.ports):
+        sys.exit(f"ports {' '.join(ports)} differ from {' '.join(args.ports)}")
+    ports = args.ports
+
+    # Merge the nets joined by assigns, keeping the port names
+    parent = {}
 
     def resolve(net):
-        return canonical.get(net, net)
+        while net in parent:
+            net = parent[net]
+        return net
+
+    for left, right in aliases.items():
+        if CONSTANT.fullmatch(right):
+            sys.exit(f"constant assign on {left}: map it to a tie cell first")
+        kept, merged = resolve(left), resolve(net_name(right))
+        if kept == merged:
+            continue
+        if kept in ports and merged in ports:
+            sys.exit(f"ports {kept} and {merged} are joined: buffer them in synthesis")
+        if merged in ports:
+            kept, merged = merged, kept
+        parent[merged] = kept
 
     # Build the cell lines
     lines = []
@@ -95,10 +105,14 @@ def main():
             if pin in POWER:
                 nodes.append(POWER[pin])
             elif pins.get(pin):
-                nodes.append(resolve(pins[pin]))
-            else:
+                if CONSTANT.fullmatch(pins[pin]):
+                    sys.exit(f"{instance}.{pin} is tied to a constant: use a tie cell")
+                nodes.append(resolve(net_name(pins[pin])))
+            elif pin in OUTPUTS:
                 spare += 1
                 nodes.append(f"open_{spare}")
+            else:
+                sys.exit(f"input {instance}.{pin} is not connected")
         lines.append(f"x{instance.strip('_')} {' '.join(nodes)} {cell}")
 
     with open(args.spice, "w") as handle:

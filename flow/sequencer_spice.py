@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -42,15 +43,18 @@ def pwl(points, vdd, edge_ns):
     return "PWL(" + " ".join(text) + ")"
 
 
-def state_deck(vdd):
+def state_deck(vdd, netlist):
     pd_points = [(0.0, 0)] + PD_STEPS
     rst_points = [(0.0, 0), (RESET_RELEASE, 1)]
     half = PERIOD_US / 2
     return f"""Cauvo sequencer state sequence
 .lib {MODELS} tt
 .include {CELLS}
-.include {NETLIST}
+.include {netlist}
 .temp 27
+
+* Use Gear integration, because trapezoidal steps of 20 ns lost a flop's capture at a clk edge
+.options method=gear
 
 * Supply and drivers with their own output resistance
 vsupply vdd 0 {vdd}
@@ -81,15 +85,16 @@ wrdata state.txt v(clk) v(pd) v(rst_n) v(sleep) v(preset) v(ready)
 """
 
 
-def leakage_deck(vdd, temp, corner, clocked):
+def leakage_deck(vdd, temp, corner, clocked, netlist):
     clock = f"PULSE(0 {vdd} 1u 5n 5n {PERIOD_US / 2}u {PERIOD_US}u)" if clocked else "0"
     settle = 2 * PERIOD_US
     stop = settle + 8 * PERIOD_US
     return f"""Cauvo sequencer power-down current
 .lib {MODELS} {corner}
 .include {CELLS}
-.include {NETLIST}
+.include {netlist}
 .temp {temp}
+.options method=gear
 
 * Supply alone on the sequencer, inputs from their own sources
 vsupply vdd 0 {vdd}
@@ -128,7 +133,7 @@ def run(deck, folder, name):
                             capture_output=True, text=True)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
         print(result.stdout[-2000:] + result.stderr[-2000:])
         sys.exit(f"ngspice failed on {name}")
     return result.stdout
@@ -187,14 +192,16 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float, default=70)
     parser.add_argument("--corner", default="ff")
+    parser.add_argument("--netlist", default=NETLIST)
     args = parser.parse_args()
-    if not os.path.exists(NETLIST):
-        sys.exit(f"{NETLIST} is missing: run the synthesis first")
+    netlist = os.path.abspath(args.netlist)
+    if not os.path.exists(netlist):
+        sys.exit(f"{netlist} is missing: run the synthesis first")
 
     # Walk the states at tt
     if args.mode == "states":
         vdd = args.vdd or 1.8
-        run(state_deck(vdd), args.out, "states")
+        run(state_deck(vdd, netlist), args.out, "states")
         changes, passing = read_states(os.path.join(args.out, "state.txt"), vdd)
         print(f"{'time_us':>10} {'pd':>3} {'rst_n':>5}  state")
         for time, pd, rst_n, state in changes:
@@ -211,7 +218,7 @@ def main():
     vdd = args.vdd or 1.98
     for clocked in (True, False):
         name = "leakage_clocked" if clocked else "leakage_static"
-        output = run(leakage_deck(vdd, args.temp, args.corner, clocked), args.out, name)
+        output = run(leakage_deck(vdd, args.temp, args.corner, clocked, netlist), args.out, name)
         value = [line for line in output.splitlines() if line.startswith("current_na")]
         if not value:
             sys.exit(f"no current in {name}")

@@ -11,6 +11,7 @@ hierarchy -check -top cauvo_sequencer
 
 # Generic synthesis
 synth -top cauvo_sequencer -flatten
+select -assert-none t:\$_DLATCH* t:\$dlatch t:\$adlatch t:\$dlatchsr
 check -assert
 
 # Map flops and gates to the kit cells
@@ -20,13 +21,15 @@ opt -purge
 abc -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
 
-# Tie constants and isolate the ports
+# Tie the constants to a conb cell
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-setundef -zero
-splitnets
 opt_clean -purge
+
+# Three flops and no latch
+select -assert-count 3 t:sky130_fd_sc_hd__df*
+select -assert-none t:sky130_fd_sc_hd__dl*
+check -assert
 
 # Report and write
 tee -o build/rtl/cauvo_sequencer_stat.txt stat -liberty $liberty
-check -assert
 write_verilog -noattr -noexpr build/rtl/cauvo_sequencer.v
