@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Mirror amplifier} 0 -420 0 0 0.5 0.5 {}
-T {34 vbp units, 17 uA: Iin + Io at Iss and K = 1 with 20% spare} 60 -330 0 0 0.2 0.2 {}
-T {lvt pair, Vsg fits the 0.40 V input} 60 -170 0 0 0.2 0.2 {}
-T {load saturates at 0.1 V Vds while sinking 14 uA} 60 30 0 0 0.2 0.2 {}
-T {one vbp unit sets the sink bias} 560 -330 0 0 0.2 0.2 {}
-T {14 units, 7 uA: the amplifier sits balanced at Iin + Io = Iss} 560 60 0 0 0.2 0.2 {}
+T {34 vbp units, 17 uA, covers Iin + Io at Iss and K = 1 with 20% to spare} 60 -330 0 0 0.2 0.2 {}
+T {lvt pair near weak inversion, Vsg fits the 0.40 V input} 60 -170 0 0 0.2 0.2 {}
+T {load stays saturated at the 0.20 V output} 60 30 0 0 0.2 0.2 {}
+T {one vbp unit biases the sink} 560 -330 0 0 0.2 0.2 {}
+T {14 units, 7 uA, so the output current is centred on Iin + Io = Iss} 560 60 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {opin.sym} -240 -220 0 0 {name=p3 lab=out}

@@ -1,0 +1,173 @@
+Mirror loop gain by Tian's method
+
+.include $ROOT/netlist/cauvo_exp_mirror.spice
+.include $ROOT/netlist/cauvo_gmp.spice
+
+* Supply after the header drop
+Vdda vdda 0 {vdd - 0.02}
+
+* gmo half-circuit
+* The mirror input comes through a tail and an input device as in the OTA, set by an ideal
+* reference. vg1 is a replica of one M1 unit at the density of Iss/2 with its source at 0.20 V,
+* and vg2 a replica at K times that density.
+.subckt gmo_point vdd a s iin=3.5u k=1
+Ibias vbp 0 0.5u
+XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Iref ref 0 {iin/7}
+XREF ref ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT6 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT7 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN d1 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+Vcm vcm 0 0.6
+Vrefm vrefm 0 0.4
+Vsrc srep 0 0.2
+Ig1 vdd vg1 0.4375u
+XG1 vg1 vg1 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+Ig2 vdd vg2 {k*0.4375u}
+XG2 vg2 vg2 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMIR d1 out vg1 vg2 vrefm vbp a s vdd 0 cauvo_exp_mirror
+XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends gmo_point
+
+* gmp half-circuit, on the 25 nA reference
+.subckt gmp_point vdd a s iin=3.5u k=1
+Ibias vbp 0 25n
+XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Iref ref 0 {iin/7}
+XREF ref ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT6 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT7 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN d1 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vcm vcm 0 0.6
+Vrefm vrefm 0 0.4
+Vsrc srep 0 0.2
+Ig1 vdd vg1 0.4375u
+XG1 vg1 vg1 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+Ig2 vdd vg2 {k*0.4375u}
+XG2 vg2 vg2 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMIR d1 out vg1 vg2 vrefm vbp a s vdd 0 cauvo_gmp_mirror
+XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gmp_point
+
+* gmo at Iss/20 and Iss, least and greatest K, then Iss/2 at K = 1
+X1 vdda a1 s1 gmo_point iin=0.35u k=5e-5
+X2 vdda a2 s2 gmo_point iin=0.35u k=1
+X3 vdda a3 s3 gmo_point iin=7u k=5e-5
+X4 vdda a4 s4 gmo_point iin=7u k=1
+X5 vdda a5 s5 gmo_point iin=3.5u k=1
+
+* gmp at a twentieth and all of its own Iss, least and greatest K
+X6 vdda a6 s6 gmp_point iin=17.5n k=5e-5
+X7 vdda a7 s7 gmp_point iin=17.5n k=1
+X8 vdda a8 s8 gmp_point iin=0.35u k=5e-5
+X9 vdda a9 s9 gmp_point iin=0.35u k=1
+
+* Break each loop between the amplifier output a and the common source s
+Vi1 a1 s1 dc 0 ac 1
+Ii1 0 s1 dc 0 ac 0
+Vi2 a2 s2 dc 0 ac 1
+Ii2 0 s2 dc 0 ac 0
+Vi3 a3 s3 dc 0 ac 1
+Ii3 0 s3 dc 0 ac 0
+Vi4 a4 s4 dc 0 ac 1
+Ii4 0 s4 dc 0 ac 0
+Vi5 a5 s5 dc 0 ac 1
+Ii5 0 s5 dc 0 ac 0
+Vi6 a6 s6 dc 0 ac 1
+Ii6 0 s6 dc 0 ac 0
+Vi7 a7 s7 dc 0 ac 1
+Ii7 0 s7 dc 0 ac 0
+Vi8 a8 s8 dc 0 ac 1
+Ii8 0 s8 dc 0 ac 0
+Vi9 a9 s9 dc 0 ac 1
+Ii9 0 s9 dc 0 ac 0
+
+.control
+set num_threads=1
+
+* Check the operating points
+op
+print v(s1) v(x1.d1) v(s3) v(x3.d1) v(s4) v(x4.d1) v(s6) v(s9) v(x9.d1)
+
+* Inject voltage
+ac dec 40 1k 10g
+let tv1 = -v(a1)/v(s1)
+let tv2 = -v(a2)/v(s2)
+let tv3 = -v(a3)/v(s3)
+let tv4 = -v(a4)/v(s4)
+let tv5 = -v(a5)/v(s5)
+let tv6 = -v(a6)/v(s6)
+let tv7 = -v(a7)/v(s7)
+let tv8 = -v(a8)/v(s8)
+let tv9 = -v(a9)/v(s9)
+
+* Inject current
+alter vi1 ac = 0
+alter ii1 ac = 1
+alter vi2 ac = 0
+alter ii2 ac = 1
+alter vi3 ac = 0
+alter ii3 ac = 1
+alter vi4 ac = 0
+alter ii4 ac = 1
+alter vi5 ac = 0
+alter ii5 ac = 1
+alter vi6 ac = 0
+alter ii6 ac = 1
+alter vi7 ac = 0
+alter ii7 ac = 1
+alter vi8 ac = 0
+alter ii8 ac = 1
+alter vi9 ac = 0
+alter ii9 ac = 1
+ac dec 40 1k 10g
+
+* Combine both runs into the loop gain and find each crossover
+* T = (Tv Ti - 1)/(Tv + Ti + 2) holds for a bilateral loop with loading on both sides.
+let pm = vector(9)
+let fu = vector(9)
+let j = 1
+repeat 9
+  let ti = -i(vi$&j)/(i(vi$&j) + 1)
+  let tv = ac1.tv$&j
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tmag = mag(tl)
+  let tph = cph(tl)
+  meas ac fcross when tmag=1 fall=1
+  meas ac phcross find tph at=$&fcross
+  let pm[j-1] = 180 + phcross*180/pi
+  let fu[j-1] = fcross
+  let pmj = 180 + phcross*180/pi
+  let fmhz = fcross/1e6
+  echo point $&j crossover $&fmhz MHz margin $&pmj deg
+  let j = j + 1
+end
+
+* Report the worst margins
+let lows = vector(6)
+let lows[0] = pm[0]
+let lows[1] = pm[1]
+let lows[2] = pm[5]
+let lows[3] = pm[6]
+let lows[4] = pm[7]
+let lows[5] = pm[8]
+let highs = vector(2)
+let highs[0] = pm[2]
+let highs[1] = pm[3]
+let margin_low_current_deg = vecmin(lows)
+let margin_high_current_deg = vecmin(highs)
+let ugf_mid_mhz = fu[4]/1e6
+print margin_low_current_deg margin_high_current_deg ugf_mid_mhz
+.endc
+
+.end
