@@ -100,9 +100,15 @@ def simulate(corner, title, text):
 # Control voltage search
 
 def tuning_curve(corner):
-    """(vctrl, vg2 - vg1o) from a DC sweep of the control voltage with the preset held."""
-    analysis = f"dc vcontrol 0 {corner.vdd:.4f} 0.005"
-    path = simulate(corner, "tuning", vco_deck(corner, "tuning", 0.0, analysis, "v(xvco.vg2)-v(xvco.vg1o)"))
+    """(vctrl, vg2 - vg1o) from a DC sweep of the control voltage over the bias and tuning blocks alone."""
+    lines = ["* tuning", f".include {corner.header}", f".include {corner.netlist}", "",
+             "vsupply vdd 0 {vdd}",
+             "vcontrol vctrl 0 0",
+             "xbias vbp vbpl vrefm vcm vpre vg1o vdd 0 cauvo_bias",
+             "xtune vctrl vg1o vg2 vg2p vbp vdd 0 cauvo_tune",
+             "", ".control", "set num_threads=1", f"dc vcontrol 0 {corner.vdd:.4f} 0.01",
+             "wrdata tuning.txt v(vg2)-v(vg1o)", ".endc", ".end", ""]
+    path = simulate(corner, "tuning", "\n".join(lines))
     controls, (steps,) = read_wrdata(path, 1)
     return controls, steps
 
@@ -161,7 +167,7 @@ def find_setting(corner, target):
 def bench_tune(corner, end):
     """Frequency at one end of the control range, reported only where the oscillation holds its amplitude."""
     vctrl = 0.0 if end == "low" else corner.vdd
-    expected = 60.0 if end == "low" else 1.5e6
+    expected = 1e3 if end == "low" else 1.5e6
     cycles = 12
     path, stop = transient(corner, f"tune_{end}", vctrl, cycles, expected)
     scale, (first, _) = read_wrdata(path, 2, stop=stop)

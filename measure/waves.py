@@ -45,9 +45,10 @@ def read_wrdata(path, vectors, start=None, stop=None):
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{path}: the scale is not strictly increasing")
 
-    # Check the span
+    # Check the span, allowing for the rounding of the last time point
+    slack = 1e-6 * (scale[-1] - scale[0])
     for name, bound in (("start", start), ("stop", stop)):
-        if bound is not None and not scale[0] <= bound <= scale[-1]:
+        if bound is not None and not scale[0] - slack <= bound <= scale[-1] + slack:
             raise MeasureError(f"{path}: {name} {bound:g} lies outside the file's {scale[0]:g} to {scale[-1]:g}; the run is incomplete")
     return scale, [table[:, column] for column in range(1, 2 * vectors, 2)]
 

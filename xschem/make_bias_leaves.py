@@ -190,7 +190,7 @@ def tune():
     # Output diode removes the follower shift
     cell.mos(FMODEL, "MDA", "vg2", "vg2", "z", "z", **FUNIT, count=2, note="2 units at 2I")
     cell.mos("nfet_01v8", "MKD", "vg2", "ng", "vss", "vss", **NUNIT, note="sink unit")
-    cell.res("RP", "vg2", "vg2p", w=RW, l=120, note="120 um, vg2 - vg2p of 40 mV at tt; trim here")
+    cell.res("RP", "vg2", "vg2p", w=RW, l=75, note="75 um, vg2 - vg2p of 25 mV at tt; trim here")
     cell.mos("nfet_01v8", "MKP", "vg2p", "ng", "vss", "vss", **NUNIT, note="sink unit")
 
     # Lower clamp, sources 2I into vg2 once MDA lets go
@@ -200,7 +200,7 @@ def tune():
     cell.mos("pfet_01v8", "MPH", "h", "vbp", "vdd", "vdd", **PUNIT, count=2, note="I for MFR, I for RL")
     cell.mos(FMODEL, "MFR", "fr", "vg1o", "h", "h", **FUNIT, note="replica of MFH")
     cell.mos("nfet_01v8", "MNF", "fr", "fr", "vss", "vss", w=0.5, l=4, note="as MNH")
-    cell.res("RL", "h", "lo", w=RW, l=233, count=5, note="5 x 233 um, n UT ln 20000 at tt")
+    cell.res("RL", "h", "lo", w=RW, l=179, count=5, note="5 x 179 um, n UT ln 2000 at tt")
     cell.mos(FMODEL, "MDR", "lo2", "lo2", "lo", "lo", **FUNIT, note="replica of one MDA unit")
     cell.mos("pfet_01v8", "MPG", "gl", "vbp", "vdd", "vdd", **PUNIT, count=2, note="2I, the clamp current")
     cell.mos("nfet_01v8", "MNR", "gl", "gl", "lo2", "vss", **CUNIT, note="replica of MNC at 2I")
