@@ -234,11 +234,14 @@ def bench_supply(corner, target):
 
 
 def bench_wakeup(corner, target):
-    """pd falls 20 ns after a rising clk edge, so the preset is held for the longest time."""
+    """pd falls 20 ns after a rising clk edge, so the preset is held for the longest time.
+
+    The clock rises at half a period and every period after.
+    """
     vctrl, _ = find_setting(corner, target)
     period = 1 / CLOCK_HZ
     edge = 2e-9
-    falls = 3 * period + 20e-9
+    falls = 3.5 * period + edge / 2 + 20e-9
     later, final = 200e-6, 1000e-6
     stop = falls + final + 12 / target
     sources = "\n".join([
@@ -257,7 +260,7 @@ def bench_wakeup(corner, target):
     released = _falling_edge(scale, preset, corner.vdd / 2, falls)
     errors = []
     for values in (first, second):
-        settled = amplitude(scale, values, cycles=10)
+        settled = amplitude(scale, values, cycles=10, start=released)
         early = envelope_at(scale, values, falls + later, start=released)
         errors.append(100 * abs(early / settled - 1))
     return {"vctrl_v": vctrl, "release_us": 1e6 * (released - falls), "amplitude_error_pct": max(errors)}
