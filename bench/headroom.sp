@@ -38,8 +38,8 @@ alter vunit dc=1
 op
 let high = v(least)
 print v(gmo1) v(gmo2) v(gmp)
-let vds_margin_low_mv = 1e3*low
-let vds_margin_high_mv = 1e3*high
+let vds_margin_low_mv = 1e3*op1.low
+let vds_margin_high_mv = 1e3*op2.high
 print vds_margin_low_mv vds_margin_high_mv
 
 * Sweep the control pin from 0 to vdd
