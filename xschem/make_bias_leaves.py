@@ -200,7 +200,7 @@ def tune():
     cell.mos("pfet_01v8", "MPH", "h", "vbp", "vdd", "vdd", **PUNIT, count=2, note="I for MFR, I for RL")
     cell.mos(FMODEL, "MFR", "fr", "vg1o", "h", "h", **FUNIT, note="replica of MFH")
     cell.mos("nfet_01v8", "MNF", "fr", "fr", "vss", "vss", w=0.5, l=4, note="as MNH")
-    cell.res("RL", "h", "lo", w=RW, l=179, count=5, note="5 x 179 um, n UT ln 2000 at tt")
+    cell.res("RL", "h", "lo", w=RW, l=188, count=5, note="5 x 188 um, n UT ln 3000 at tt")
     cell.mos(FMODEL, "MDR", "lo2", "lo2", "lo", "lo", **FUNIT, note="replica of one MDA unit")
     cell.mos("pfet_01v8", "MPG", "gl", "vbp", "vdd", "vdd", **PUNIT, count=2, note="2I, the clamp current")
     cell.mos("nfet_01v8", "MNR", "gl", "gl", "lo2", "vss", **CUNIT, note="replica of MNC at 2I")

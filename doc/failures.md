@@ -1,5 +1,117 @@
 # Design failures
 
 Each entry is a design that did not work in simulation, with its cause and the fix. Figures come
-from the schematic unless an entry says otherwise.
+from the schematic at the typical corner unless an entry says otherwise.
 
+## Tunable core
+
+**Mirror amplifier could not sink its current.** The plain five-transistor amplifier had to sink
+up to 14 uA at 0.2 V on its output, where the NMOS mirror load gave only 80% of it, and the loop
+gain of the mirror fell below 1. A 7 uA NMOS sink (14 units of W=2 L=1) was added on the output,
+so the amplifier now sinks or sources at most about 7 uA around Iin + Io = Iss.
+
+**Phase margin with the planned Cc.** The common source S carries 0.4 pF at Iss/20 and 1.2 pF at
+Iss/2, not the planned 0.1 to 0.2 pF. With Cc of 0.2 pF the margins were 35 degrees (gmo at Iss,
+least K) and 28 degrees (gmp). Cc was sized near the S capacitance, so its zero cancels the pole of
+S: 0.58 pF for gmo and 0.2 pF for gmp. The margins are now 62 to 68 degrees.
+
+**Loop bandwidth at Iss/2 and K = 1 is 15 MHz, not 30 MHz.** The gate capacitance of M1 and M2 on S
+(about 1.2 pF) would need about 250 uS from the amplifier, and its 17 uA tail gives at most about
+200 uS. This stays open (ugf_mid_mhz in mirror_loop). Shorter M1 and M2 units would cut the
+capacitance about four times and are the next step.
+
+**Gm0 is 15.2 uS, not 21 uS.** The planned degeneration of 5 with Gm0 of 21 uS moved the linear
+range by 21 to 22% over three decades at ff_hot. Rs of 80 kohm keeps the change at 16 to 19.7% at
+all three corners, with Gm0 of 15.2 uS (13.9 at ss_cold, 16.4 at ff_hot). Cint was cut from four
+units to three (1.13 pF) to keep the top of the range above 1 MHz.
+
+**Multi-finger current sources carried less current.** A PMOS of W=14 nf=7 carried 19% less than
+seven W=2 units, and W=4 nf=2 hit a model bin with negative saturation velocity, which stopped the
+run. Every source on vbp is now a repeated W=2 L=2 unit.
+
+**Unity mirror offset.** An lvt L=0.5 unity mirror gave a 1.7 uA output offset in gmo and a current
+ratio of 1.66 in gmp. A standard PMOS whose diode sits near vcm removed it.
+
+**DC sweeps fell back on gmin stepping.** The DC sweep of linear_range stepped gmin at almost every
+point and ran for more than 10 minutes. The testbench now ramps the input in a 2 ms transient.
+
+**gmp phase lag.** gmp's mirror lags 34 degrees at 1 MHz, against about 3 degrees planned, and its
+10% knee is 40 mV, not 28 mV. The lag comes from the stability Cc at the small gms of M1
+(0.175 uA). Widening gmp's input pair moved the knee only to 36 mV. Both stay open.
+
+## Amplitude over the tuning range
+
+The amplitude is set by gmp against the node loss less the excess phase of the gmo OTAs, which
+acts as a negative conductance of 2 phi gm. The phase lag of gmo is 1.0 degree at K = 0.001 and
+7.2 degrees at 1 MHz, against about 2 degrees planned. The net conductance was measured by an AC
+analysis of the impedance of node I at the operating point, at nine control voltages.
+
+| Attempt | Change | Net conductance, share of gm | Result |
+|---|---|---|---|
+| 1 | As planned: Rz 3.8 kohm, Cint 1.5 pF, vg2 - vg2p 40 mV, low clamp at K = 1/20000 | -38% at 1.56 MHz, -4.5% at 111 kHz, +1% at 85 Hz | 256 mV at 100 kHz, 500 mV at the top, the oscillation dies at the low clamp |
+| 2 | gmp raised 1.5 times (25 mV), Rz 16 kohm, Cint 1.13 pF, low clamp at K = 1/2000 | -16% at 1.44 MHz to -2.6% at 820 Hz | 232 mV at 100 kHz, THD -33.0 dBc at 100 kHz, -44.3 dBc at 1 kHz |
+| 3 | Rz 24 kohm | -5.5% at 1.45 MHz, -4.5% at 380 kHz, -2.6% at 820 Hz | THD -26.3 dBc at 1 MHz, -33.3 dBc at 100 kHz, -44.5 dBc at 10 kHz |
+
+Cause. The net conductance moves by a factor of two over the range, and gmp's limiting knee is
+large, so the amplitude settles far into gmp's compression (230 to 360 mV) instead of near
+125 mV. There M2 of the mirror that drives the output comes close to triode at the negative peak,
+and gmo leaves its linear range at the top. The THD rows at 100 kHz and 1 MHz stay pending with
+these three attempts. The next step is a deliberate loss that scales with gm, raised together with
+gmp, so that the phase terms become a small share of both, or the amplitude-regulation loop.
+
+**Low clamp.** At K = 1/20000 (85 Hz) the net conductance was positive after attempt 1, so the
+oscillation died. The clamp was moved to K = 1/2000 (820 Hz at tt), so the stretch row for 100 Hz
+is missed.
+
+## Bias, tuning and power gating
+
+**Tune headroom.** Followers built from the standard PMOS needed about 1 V of Vsg, which pushed the
+current sources above them out of saturation, and the clamps were off by 60 mV or more.
+Low-threshold PMOS followers (W=20 L=2) with the body at the source fixed it.
+
+**Upper clamp error.** The clamp follower's drain sat at ground while the output diode's drain sat
+near vg1o, and the 0.7 V difference of Vds gave -11 mV at the clamp. A small NMOS diode now holds
+that drain near vg1o, and the sink reference sees the same Vds as the top sources (-2 mV, so K is
+about 0.94 at the clamp).
+
+**Lower clamp at ss_cold.** The clamp first worked on the follower node, where its NMOS needed a
+gate above vdda at ss_cold, so it clamped at -0.50 V. The clamp now drives vg2 directly, from a
+replica chain.
+
+**Start-up sizing.** A pull-up PMOS with its gate at ground drew 0.5 uA, and W=0.42 L=20 stopped the
+ss_cold run with a model error. At ff_hot the start-up never let go. Two W=0.42 L=15 pull-ups in
+series with their gate on nb, and a release device of W/L 10, settle in 2.5 to 8.6 us.
+
+**vcm slope.** A purely PTAT vcm rose 2.5 mV/C and reached 0.741 V at ff_hot, against the 0.75 V
+ceiling. Mixing in part of an NMOS Vgs gives about 1.1 mV/C.
+
+**Unit load in the start-up testbench.** 170 units drawn as W=17 fingers gave only 58% of the
+current of W=2 units, because of narrow-width effects. The load now uses W=2 fingers.
+
+## Sequencer
+
+**Release timing.** With all three flops on the rising edge, the preset was released at the third
+edge, 90.6 us after pd fell. The middle synchroniser stage now samples on the falling edge, so the
+release comes at the second rising edge, at most 61 us.
+
+**State flop missed its capture.** With trapezoidal integration and 20 ns steps the state flop
+missed its capture and RUN was never reached. Every simulation now uses Gear integration.
+
+**Synthesis.** Yosys mapped to lpflow_isobufsrc cells until they were excluded, and duplicated the
+reset gate of each flop until opt ran after dfflibmap.
+
+**Flow.** A 40 um die was too small for the met5 straps (PDN-0185), so the die is 50 um. The first
+pass added clkbuf_8 cells and port buffers, which CTS_BUF_LIST and DONT_BUFFER_PORTS removed.
+
+## Testbenches
+
+**Tuning curve sweep.** A DC sweep of the control voltage over the whole VCO took 5.5 minutes. The
+sweep now covers the bias and tuning blocks alone and takes about a second.
+
+**Time step at the low end.** The first tune_low run used a time step sized for 60 Hz, 15 points a
+cycle at 800 Hz, and Gear integration damped the oscillation numerically until it seemed to die.
+The step is now sized for 1 kHz.
+
+**Wake-up timing.** The clock of the first wakeup run rose at half a period, so pd fell just after
+a falling edge and the preset was released 45.8 us after pd, not at the worst case. pd now falls
+20 ns after a rising edge.
