@@ -114,7 +114,7 @@ def tuning_curve(corner):
 
 
 def transient(corner, title, vctrl, cycles, expected, saved="v(out_i) v(out_q)", extra=""):
-    stop = RELEASE + cycles / expected
+    stop = float(f"{RELEASE + cycles / expected:.6g}")
     step = 1 / (expected * 200)
     analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
     path = simulate(corner, title, vco_deck(corner, title, vctrl, analysis, saved, sources=extra))
@@ -165,19 +165,23 @@ def find_setting(corner, target):
 # Benches
 
 def bench_tune(corner, end):
-    """Frequency at one end of the control range, reported only where the oscillation holds its amplitude."""
+    """Frequency at one end of the control range, reported only where the oscillation holds its amplitude.
+
+    A run that shows fewer cycles than wanted is repeated, longer, at the same time step.
+    """
     vctrl = 0.0 if end == "low" else corner.vdd
     expected = 1e3 if end == "low" else 1.5e6
-    cycles = 12
-    path, stop = transient(corner, f"tune_{end}", vctrl, cycles, expected)
-    scale, (first, _) = read_wrdata(path, 2, stop=stop)
-    frequency_found = frequency(scale, first, start=RELEASE)
-    if frequency_found < expected * 0.6:
-        path, stop = transient(corner, f"tune_{end}_long", vctrl, cycles * expected / frequency_found * 1.2, expected)
+    wanted, length = 12, 12.0
+    for attempt in range(3):
+        path, stop = transient(corner, f"tune_{end}_{attempt}", vctrl, length, expected)
         scale, (first, _) = read_wrdata(path, 2, stop=stop)
-        frequency_found = frequency(scale, first, start=RELEASE)
-    swings = _swings(scale, first, RELEASE)
-    if len(swings) < 8:
+        swings = _swings(scale, first, RELEASE)
+        if len(swings) >= wanted - 2:
+            break
+        found = (len(swings) / (stop - RELEASE)) if len(swings) >= 2 else expected / 8 * length / wanted
+        length = 1.3 * wanted * expected / found
+        say(f"{corner.name}: {len(swings)} whole cycles, running again for {length:.0f} cycles of {expected:g} Hz")
+    else:
         raise MeasureError(f"only {len(swings)} whole cycles after the preset")
     held = swings[-1] / swings[1]
     say(f"{corner.name}: amplitude {1e3 * swings[1]:.1f} mV in cycle 2, {1e3 * swings[-1]:.1f} mV in cycle {len(swings)}")
@@ -243,7 +247,7 @@ def bench_wakeup(corner, target):
     edge = 2e-9
     falls = 3.5 * period + edge / 2 + 20e-9
     later, final = 200e-6, 1000e-6
-    stop = falls + final + 12 / target
+    stop = float(f"{falls + final + 12 / target:.6g}")
     sources = "\n".join([
         "* Always-on clock, reset and power-down request, through 1 kohm with 2 ns edges",
         f"vclock clock_drive 0 pulse(0 {{vdd}} {period / 2:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
