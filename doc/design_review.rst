@@ -80,14 +80,18 @@ Second review
    * - gmp in the same cell at a twentieth of the current has a mirror loop of about 1.5 MHz,
        so its in-phase conductance falls to 0.69 at 1 MHz and the oscillation can die at K = 1.
      - serious
-     - gmp has its own cell, cauvo_gmp, with M1, M2, Cc and the unity mirrors scaled to its
-       current, so its mirror loop keeps the gmo bandwidth.
-     - ``mirror_loop`` at the gmp bias, ``thd_1m`` and ``tune_high`` amplitudes.
+     - gmp has its own cell, cauvo_gmp, with M1, M2 and Cc scaled to its current. Its mirror
+       still lags 34 degrees at 1 MHz, because Cc meets a small gms of M1, so this stays open.
+       The oscillation holds at the top of the range.
+     - ``mirror_loop`` at the gmp bias, the own row ``amplitude_high_end`` on ``tune_high``,
+       ``thd_1m``.
    * - The frequency rows could pass on a ring that decays from the preset.
      - serious
-     - ``tune_low`` and ``tune_high`` run 12 cycles and report a frequency only while the
-       amplitude of the last cycle is at least 75% of the second cycle's and at least 25 mV.
-     - ``tune_low``, ``tune_high`` and their mismatch rows.
+     - ``tune_low`` and ``tune_high`` run 40 cycles from the preset and report a frequency only
+       where the envelope of the last five cycles is above 25 mV and no more than 3% below the
+       five before. A net loss of more than about 0.2% of gm fails.
+     - ``tune_low``, ``tune_high`` and their mismatch rows, and the own rows
+       ``amplitude_low_end`` and ``amplitude_high_end``.
    * - The 20% tolerance of gmp over the loss moves the amplitude from 77 to 167 mV and slows
        the wake-up envelope.
      - moderate
@@ -97,9 +101,10 @@ Second review
    * - A fixed low end of vctrl gave far below 1 Hz at ss_cold, where leakage and gmin stop the
        oscillation.
      - serious
-     - cauvo_tune clamps vg2 from below too, a PTAT step of n UT ln 20000 under vg1o, so the low
-       end is near 85 Hz at every corner.
-     - ``tune_low`` at every corner and under mismatch.
+     - cauvo_tune clamps vg2 from below too, a PTAT step under vg1o. At n UT ln 20000 (85 Hz)
+       the node loss still stopped the oscillation, so the step is n UT ln 3000, which puts the
+       low end between 500 and 700 Hz over the corners.
+     - ``tune_low`` at every corner and under mismatch, ``amplitude_low_end``.
    * - The outputs are bare integrator nodes with no rated load.
      - moderate
      - The rated load is 0.2 pF on each output, capacitive only, included in C when sizing, and

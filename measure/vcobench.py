@@ -165,30 +165,32 @@ def find_setting(corner, target):
 # Benches
 
 def bench_tune(corner, end):
-    """Frequency at one end of the control range, reported only where the oscillation holds its amplitude.
+    """Frequency at one end of the control range, reported only where the oscillation is sustained.
 
-    A run that shows fewer cycles than wanted is repeated, longer, at the same time step.
+    The envelope of the last five cycles must lie within 3% of the five before, or above them, and
+    above 25 mV, so a ring that decays from the preset fails. A run that shows fewer cycles than
+    wanted is repeated at the frequency that it found.
     """
     vctrl = 0.0 if end == "low" else corner.vdd
-    expected = 1e3 if end == "low" else 1.5e6
-    wanted, length = 12, 12.0
+    rate = 500.0 if end == "low" else 1.5e6
+    wanted = 40
     for attempt in range(3):
-        path, stop = transient(corner, f"tune_{end}_{attempt}", vctrl, length, expected)
+        path, stop = transient(corner, f"tune_{end}_{attempt}", vctrl, wanted + 2, rate)
         scale, (first, _) = read_wrdata(path, 2, stop=stop)
         swings = _swings(scale, first, RELEASE)
-        if len(swings) >= wanted - 2:
+        if len(swings) >= wanted - 4:
             break
-        found = (len(swings) / (stop - RELEASE)) if len(swings) >= 2 else expected / 8 * length / wanted
-        length = 1.3 * wanted * expected / found
-        say(f"{corner.name}: {len(swings)} whole cycles, running again for {length:.0f} cycles of {expected:g} Hz")
+        rate = 0.9 * len(swings) / (stop - RELEASE) if len(swings) >= 2 else rate / 8
+        say(f"{corner.name}: {len(swings)} whole cycles, running again at {rate:.4g} Hz")
     else:
         raise MeasureError(f"only {len(swings)} whole cycles after the preset")
-    held = swings[-1] / swings[1]
-    say(f"{corner.name}: amplitude {1e3 * swings[1]:.1f} mV in cycle 2, {1e3 * swings[-1]:.1f} mV in cycle {len(swings)}")
-    print(f"amplitude_first_mv = {1e3 * swings[1]:.4g}")
-    print(f"amplitude_last_mv = {1e3 * swings[-1]:.4g}")
-    if held < 0.75 or swings[-1] < 0.025:
-        raise MeasureError(f"the oscillation dies: amplitude fell to {held:.0%} of cycle 2 over {len(swings)} cycles")
+    recent, before = np.mean(swings[-5:]), np.mean(swings[-10:-5])
+    change = 100 * (recent / before - 1)
+    say(f"{corner.name}: amplitude {1e3 * swings[1]:.1f} mV in cycle 2, {1e3 * recent:.1f} mV over the last five cycles")
+    print(f"amplitude_last_mv = {1e3 * recent:.4g}")
+    print(f"envelope_change_pct = {change:.4g}")
+    if change < -3 or recent < 0.025:
+        raise MeasureError(f"the oscillation is not sustained: {1e3 * recent:.1f} mV, {change:+.1f}% over the last five cycles")
     print(f"f_hz = {frequency(scale, first, cycles=len(swings) // 2):.6g}")
 
 

@@ -148,7 +148,7 @@ def bias():
 
     # Reference string, PTAT steps on a share of one Vgs
     cell.mos("pfet_01v8", "MPS", "vpre", "vbp", "vdd", "vdd", **PUNIT, count=2, note="2 units, 1 uA")
-    cell.res("RA", "vpre", "vcm", w=RW, l=60, count=3, note="3 x 60 um, A0 of 123 mV at tt")
+    cell.res("RA", "vpre", "vcm", w=RW, l=99, count=3, note="3 x 99 um, A0 of 200 mV at tt, near the settled amplitude")
     cell.res("RC", "vcm", "vrefm", w=RW, l=106, count=3, note="3 x 106 um, vcm 0.58 V at ss_cold")
     cell.res("RM", "vrefm", "vd", w=RW, l=170, note="with RN, takes 0.55 of the MD Vgs")
     cell.res("RN", "vrefm", "vss", w=RW, l=113, count=3, note="3 x 113 um, vrefm 0.40 V")
