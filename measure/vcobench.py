@@ -242,13 +242,14 @@ def bench_supply(corner, target):
 def bench_wakeup(corner, target):
     """pd falls 20 ns after a rising clk edge, so the preset is held for the longest time.
 
-    The clock rises at half a period and every period after.
+    The clock rises at half a period and every period after. The time step is held at 10 ns,
+    because the kit's flops lose their state at ff_hot with 50 ns steps.
     """
     vctrl, _ = find_setting(corner, target)
     period = 1 / CLOCK_HZ
     edge = 2e-9
-    falls = 3.5 * period + edge / 2 + 20e-9
-    later, final = 200e-6, 1000e-6
+    falls = 1.5 * period + edge / 2 + 20e-9
+    later, final = 200e-6, 700e-6
     stop = float(f"{falls + final + 12 / target:.6g}")
     sources = "\n".join([
         "* Always-on clock, reset and power-down request, through 1 kohm with 2 ns edges",
@@ -259,7 +260,7 @@ def bench_wakeup(corner, target):
         f"vpd pd_drive 0 pwl(0 {{vdd}} {falls:.6g} {{vdd}} {falls + edge:.6g} 0)",
         "rpd pd_drive pd 1k",
         "cready ready 0 10f"])
-    deck = vco_deck(corner, "wakeup", vctrl, f"tran {1 / (target * 200):.4g} {stop:.6g} 0 {1 / (target * 200):.4g}",
+    deck = vco_deck(corner, "wakeup", vctrl, f"tran 10n {stop:.6g} 0 10n",
                     "v(out_i) v(out_q) v(xdut.preset)", top=True, sources=sources)
     path = simulate(corner, "wakeup", deck)
     scale, (first, second, preset) = read_wrdata(path, 3, stop=stop)
