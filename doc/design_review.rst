@@ -110,3 +110,54 @@ Second review
      - The rated load is 0.2 pF on each output, capacitive only, included in C when sizing, and
        connected in every VCO bench.
      - Every VCO bench.
+
+Runs of the review's targets
+----------------------------
+
+The serious findings each have a run, and the last runs gave the figures below. All come from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``make review``: oscillation amplitude at 100 kHz, mV
+     - 222
+     - 189
+     - 245
+   * - ``make review``: linear range of gmo at K = 1 and of gmp, mV
+     - 268 and 41
+     - 291 and 39
+     - 242 and 42
+   * - ``make review``: change of the linear range over three decades, %
+     - 18.5
+     - 16.3
+     - 19.7
+   * - ``make review``: mirror_step overshoot at Iss/20, %, and settling to 2%, ns
+     - 18.8 and 290
+     - 17.9 and 287
+     - 19.4 and 303
+   * - ``make headroom``: least Vds of M1 and M2 over 4 UT at vctrl = 0 and vdd, mV
+     - not run
+     - 127 and 139
+     - 115 and 141
+   * - ``make headroom``: reversals of vg2 - vg1o over a vctrl sweep from 0 to vdd, and the
+       largest static supply current, uA
+     - not run
+     - 0 and 87
+     - 0 and 143
+   * - ``wakeup``: amplitude error 200 us after pd falls, %
+     - 4.9
+     - 4.9
+     - 52.5
+
+The headroom figures are static operating points. At the negative peak of the 230 to 360 mV
+swings the drain of M2 in the mirror that drives an output comes within a few tens of mV of S, so
+the amplitude, not the bias, sets the headroom. gmp's 10% knee of about 40 mV is far above the
+planned 28 mV, which is the first cause of the large amplitude (``doc/failures.md``). At ff_hot the
+wake-up run shows the preset toggling at every clock edge after its release, so the oscillation
+keeps restarting, and the row stays open.

@@ -52,9 +52,28 @@ section III.
 
 Each output is rated for a capacitive load of 0.2 pF, which every VCO testbench connects.
 
+## Control range
+
+The control voltage vctrl maps onto the tuning gate vg2 with unity slope, between two clamps that
+follow the replica gate vg1o. At vctrl = 0 V the mirror gain K sits at its low clamp, about
+1/3000, and at vctrl = vdd at its high clamp, K = 1. Both ends of the range are therefore
+reached at every corner by driving vctrl to a rail. The frequency at a given vctrl in between
+moves with the corner and the temperature (the 100 kHz setting lies between 0.60 and 0.65 V),
+so the host sets vctrl from the frequency that it measures.
+
+| vctrl | Frequency, schematic | Run |
+|---|---|---|
+| 0 V | 566 Hz (tt), 649 Hz (ss_cold), 549 Hz (ff_hot) | `signoff sim signoff/cauvo.toml tune_low --corner C` |
+| vdd | 1.42 MHz (tt), 1.12 MHz (ss_cold), 1.81 MHz (ff_hot) | `signoff sim signoff/cauvo.toml tune_high --corner C` |
+
 ## Results
 
 RESULTS
+
+The main job, `make vco`, simulates the schematic at the 100 kHz setting at tt and plots both
+outputs:
+
+![Outputs at the 100 kHz setting, schematic, tt](doc/vco_100k_tt.png)
 
 ## Using the project
 
