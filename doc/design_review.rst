@@ -153,11 +153,11 @@ schematic.
    * - ``wakeup``: amplitude error 200 us after pd falls, %
      - 4.9
      - 4.9
-     - 52.5
+     - 3.0
 
 The headroom figures are static operating points. At the negative peak of the 230 to 360 mV
 swings the drain of M2 in the mirror that drives an output comes within a few tens of mV of S, so
 the amplitude, not the bias, sets the headroom. gmp's 10% knee of about 40 mV is far above the
-planned 28 mV, which is the first cause of the large amplitude (``doc/failures.md``). At ff_hot the
-wake-up run shows the preset toggling at every clock edge after its release, so the oscillation
-keeps restarting, and the row stays open.
+planned 28 mV, which is the first cause of the large amplitude (``doc/failures.md``). The wake-up figures
+at tt and ss_cold come from runs with the default truncation error tolerance, and the one at
+ff_hot from a run with trtol=1, which every wake-up run now uses.

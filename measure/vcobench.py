@@ -242,8 +242,8 @@ def bench_supply(corner, target):
 def bench_wakeup(corner, target):
     """pd falls 20 ns after a rising clk edge, so the preset is held for the longest time.
 
-    The clock rises at half a period and every period after. The time step is held at 10 ns,
-    because the kit's flops lose their state at ff_hot with 50 ns steps.
+    The clock rises at half a period and every period after. The run tightens the truncation
+    error tolerance (trtol), because with the default the kit's flops lose their state at ff_hot.
     """
     vctrl, _ = find_setting(corner, target)
     period = 1 / CLOCK_HZ
@@ -259,8 +259,9 @@ def bench_wakeup(corner, target):
         "rreset reset_drive rst_n 1k",
         f"vpd pd_drive 0 pwl(0 {{vdd}} {falls:.6g} {{vdd}} {falls + edge:.6g} 0)",
         "rpd pd_drive pd 1k",
-        "cready ready 0 10f"])
-    deck = vco_deck(corner, "wakeup", vctrl, f"tran 10n {stop:.6g} 0 10n",
+        "cready ready 0 10f",
+        ".option trtol=1"])
+    deck = vco_deck(corner, "wakeup", vctrl, f"tran {1 / (target * 200):.4g} {stop:.6g} 0 {1 / (target * 200):.4g}",
                     "v(out_i) v(out_q) v(xdut.preset)", top=True, sources=sources)
     path = simulate(corner, "wakeup", deck)
     scale, (first, second, preset) = read_wrdata(path, 3, stop=stop)

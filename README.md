@@ -68,7 +68,31 @@ so the host sets vctrl from the frequency that it measures.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic: the leaves are netlisted from xschem and the levels
+above are the hand-written SPICE, with estimated wire loads and no extracted layout. They come
+from the whole `signoff run signoff/cauvo.toml` that `.ci/run` made on a clean clone, at the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
+(1.98 V, 70 C, low), with eight fixed-seed mismatch samples at ss_cold and ff_hot for the two
+mismatch rows.
+
+TABLE
+
+RUNINFO
+
+### Open rows
+
+THD at 100 kHz and at 1 MHz is missed because the amplitude settles at 190 to 390 mV instead of
+near 125 mV. gmp's limiting knee is larger than planned, and the net negative conductance of the
+loop moves by a factor of two over the range, so gmp settles deep in its compression. Under
+mismatch the low clamp of the control range spreads by about 50 mV (sigma), and in half of the
+samples it lands where the oscillation dies. At ss_cold three of eight samples are not sustained
+at the top of the range. The three attempts on the amplitude, and the other design failures, are
+in `doc/failures.md`. `signoff/pending` lists every open row with its figure, and the parts that
+are not built yet: the drawn core, the Verilog-A model, the planted layout and model faults, and
+the datasheet. Until the drawn core exists, no figure comes from an extracted layout.
+
+Not run yet: the crossings of the specification's ranges outside CI (slow and cold, fast and hot
+at low supply, passives against transistors), and the noise of the outputs.
 
 The main job, `make vco`, simulates the schematic at the 100 kHz setting at tt and plots both
 outputs:

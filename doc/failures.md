@@ -64,25 +64,26 @@ oscillation died. The clamp was moved to K = 1/2000, which gave 915 Hz at ss_col
 1 kHz, and then to K = 1/3000 (566 Hz at tt, 649 Hz at ss_cold, 549 Hz at ff_hot). The stretch row
 for 100 Hz is missed.
 
-**Ends of the range under mismatch.** In four of eight mismatch samples at ss_cold and at ff_hot
+**Ends of the range under mismatch.** In half of the mismatch samples at ss_cold and at ff_hot
 the low clamp lands between 130 and 200 Hz, where the net conductance is positive and the
-oscillation dies. The clamp is a PTAT step of about 0.3 V made by a current from single small PMOS
-units through a resistor, so a few percent of current mismatch moves K by a factor of two or more.
-At the top of the range, three of eight samples at ss_cold are not sustained, because Rz there
-cancels an excess phase of the same size as the loss. Both mismatch rows stay pending. Larger
-clamp current sources and a deliberate loss that scales with gm are the next steps.
+oscillation dies. A run of cauvo_bias and cauvo_tune alone over eight mismatch samples at tt puts
+vg2 - vg1o at the low clamp between -366 and -225 mV (sigma 48 mV, nominal about -290 mV). The step
+is the current in RL times RL, and that current is the difference of three NMOS sink units and two
+W=2 L=2 PMOS units, so the few percent of mismatch of each PMOS unit grows several times. At the top
+of the range, three of eight samples at ss_cold are not sustained, because Rz there cancels an
+excess phase of the same size as the loss. Both mismatch rows stay pending. The next steps are a
+clamp step fed by one large matched current source, and a deliberate loss that scales with gm.
 
 **Preset level.** With A0 at 122 mV and a settled amplitude of 222 mV, the wake-up envelope was
 still 12.9% low 200 us after pd fell at tt. A0 was raised to 200 mV at tt (PTAT, 180 to 236 mV
 over the corners), near the settled amplitude, and the error fell to 4.9% at tt and ss_cold.
 
-**Preset toggling at ff_hot.** In the wake-up run at ff_hot the preset rises again at every
-falling clock edge after its release and falls at the next rising edge, so the oscillation keeps
-restarting (52.5% error). The two rising-edge flops of the sequencer lose their state at the
-falling edge in this run, with 50 ns and with 10 ns time steps. The sequencer alone at ff_hot
-behaves with 10 ns and 20 ns steps. The cause, a race between the falling-edge middle stage and
-the rising-edge state flop or the time step of the run, is not found yet, and wake_amplitude stays
-pending.
+**Preset toggling at ff_hot.** In the wake-up run at ff_hot the preset rose again at every
+falling clock edge after its release and fell at the next rising edge, so the oscillation kept
+restarting (52.5% error). The sequencer alone, run with 0.2 ns steps, releases the preset once at
+61 us at tt and at ff_hot, so the logic is sound and the fault was numerical: with the default
+truncation error tolerance, 10 ns and 50 ns steps let the state of the rising-edge flops slip at
+the falling edge. The wake-up run now sets trtol=1, and the error at ff_hot is 3.0%.
 
 ## Bias, tuning and power gating
 
