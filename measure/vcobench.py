@@ -113,11 +113,11 @@ def tuning_curve(corner):
     return controls, steps
 
 
-def transient(corner, title, vctrl, cycles, expected, saved="v(out_i) v(out_q)", extra=""):
+def transient(corner, title, vctrl, cycles, expected, saved="v(out_i) v(out_q)"):
     stop = float(f"{RELEASE + cycles / expected:.6g}")
     step = 1 / (expected * 200)
     analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
-    path = simulate(corner, title, vco_deck(corner, title, vctrl, analysis, saved, sources=extra))
+    path = simulate(corner, title, vco_deck(corner, title, vctrl, analysis, saved))
     return path, stop
 
 
@@ -201,12 +201,16 @@ def _swings(scale, values, start):
     return [_half_swing(scale, values, first, last) for first, last in zip(crossings[:-1], crossings[1:])]
 
 
-def bench_thd(corner, target):
+def settled_run(corner, title, target, settle, measured):
+    """Both outputs at the target setting, and the time after the settling cycles."""
     vctrl, _ = find_setting(corner, target)
-    settle, measured = 10, 30
-    path, stop = transient(corner, "thd", vctrl, settle + measured, target)
+    path, stop = transient(corner, title, vctrl, settle + measured, target)
     scale, (first, second) = read_wrdata(path, 2, stop=stop)
-    start = RELEASE + settle / target
+    return vctrl, scale, first, second, RELEASE + settle / target
+
+
+def bench_thd(corner, target):
+    vctrl, scale, first, second, start = settled_run(corner, "thd", target, 10, 30)
     figures = {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=start),
                "thd_i_dbc": thd(scale, first, start=start), "thd_q_dbc": thd(scale, second, start=start)}
     figures["thd_dbc"] = max(figures["thd_i_dbc"], figures["thd_q_dbc"])
@@ -214,11 +218,7 @@ def bench_thd(corner, target):
 
 
 def bench_oscillation(corner, target):
-    vctrl, _ = find_setting(corner, target)
-    settle, measured = 30, 10
-    path, stop = transient(corner, "oscillation", vctrl, settle + measured, target)
-    scale, (first, second) = read_wrdata(path, 2, stop=stop)
-    start = RELEASE + settle / target
+    vctrl, scale, first, second, start = settled_run(corner, "oscillation", target, 30, 10)
     amplitudes = [amplitude(scale, values, start=start) for values in (first, second)]
     return {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=start), "amplitude_i_mv": 1e3 * amplitudes[0],
             "amplitude_q_mv": 1e3 * amplitudes[1], "amplitude_mv": 1e3 * min(amplitudes),
