@@ -75,9 +75,39 @@ corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) a
 (1.98 V, 70 C, low), with eight fixed-seed mismatch samples at ss_cold and ff_hot for the two
 mismatch rows.
 
-TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, control voltage at its low end | at most 1000 | 649.17 | Hz | ss_cold | 548.61 | 649.17 | met on the schematic |
+| Highest frequency, control voltage at its high end | at least 1000000 | 1.1239e+06 | Hz | ss_cold | 1.1239e+06 | 1.8149e+06 | met on the schematic |
+| Lowest frequency under mismatch, at both extreme corners | at most 1000 |  | Hz |  |  |  | not measured |
+| Highest frequency under mismatch, at both extreme corners | at least 1000000 |  | Hz |  |  |  | not measured |
+| THD at 1 kHz | at most -35 | -41.34 | dBc | ff_hot | -45.754 | -41.34 | met on the schematic |
+| THD at 100 kHz | at most -35 | -32.843 | dBc | tt | -33.527 | -32.843 | missed on the schematic |
+| THD at 1 MHz | at most -35 | -25.212 | dBc | ff_hot | -26.302 | -25.212 | missed on the schematic |
+| Change of the OTA's linear input range over three decades of gm | at most 20 | 19.723 | % | ff_hot | 16.34 | 19.723 | met on the schematic |
+| Mirror input loop phase margin at minimum input current | at least 55 | 64.654 | deg | ss_cold | 64.654 | 68.238 | met on the schematic |
+| Mirror input loop phase margin at maximum input current | at least 55 | 61.946 | deg | tt | 61.946 | 62.775 | met on the schematic |
+| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 | 4.9139 | % | ss_cold | 3.0095 | 4.9139 | met on the schematic |
+| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 | 3.9681 | nA | ff_hot | 1.1405 | 3.9681 | met on the schematic |
+| Supply current at the 1 MHz setting | at most 140 | 104.1 | uA | tt | 104.1 | 104.1 | met on the schematic |
+| Quadrature error of the two outputs at the 100 kHz setting | at most 3 | 1.9128 | deg | tt | 1.9128 | 1.9128 | met on the schematic |
+| Peak output amplitude at the 100 kHz setting | at least 50 | 188.89 | mV | ss_cold | 188.89 | 244.52 | met on the schematic |
+| Time for the bias current to settle within 5% after the supply is switched on | at most 20 | 8.6293 | us | ss_cold | 2.533 | 8.6293 | met on the schematic |
+| Model frequency against the transistor VCO, worst of three control points | at most 5 |  | % |  |  |  | not measured |
+| Failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Violations left after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.064 | ns | tt | 9.064 | 9.064 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2445 | ns | tt | 0.2445 | 0.2445 | met |
+| THD at 10 kHz (stretch) | at most -45 | -41.794 | dBc | ff_hot | -45.673 | -41.794 | missed on the schematic (stretch) |
+| Lowest frequency at typical (stretch) | at most 100 | 566.48 | Hz | tt | 566.48 | 566.48 | missed on the schematic (stretch) |
+| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 | 122.6 | mV | ss_cold | 122.6 | 127.6 | met on the schematic |
+| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 | 328.9 | mV | ss_cold | 328.9 | 359.4 | met on the schematic |
 
-RUNINFO
+The last column says how each row stands: met, missed, or not measured where the bench gave no
+value (a mismatch sample whose oscillation was not sustained). The two stretch rows gate
+nothing. That run took 656 s of wall time and 81 CPU minutes on eight cores, including the two
+planted faults, both of which were caught.
 
 ### Open rows
 
