@@ -31,6 +31,19 @@ PD_STEPS = [
 SETTLE_US = 0.02
 STOP_US = 15 * PERIOD_US
 
+# Driver resistance, pin wiring and output loads, shared by both decks
+LOADS = """rclk clk_source clk 1k
+rpd pd_source pd 1k
+rrst rst_source rst_n 1k
+cclk clk 0 5f
+cpd pd 0 5f
+crst rst_n 0 5f
+csleep sleep 0 200f
+cpreset preset 0 50f
+cready ready 0 20f
+
+xsequencer clk rst_n pd sleep preset ready vdd 0 cauvo_sequencer"""
+
 
 def pwl(points, vdd, edge_ns):
     """Return a PWL source with edges of edge_ns between (time_us, level) steps."""
@@ -61,19 +74,9 @@ vsupply vdd 0 {vdd}
 vclk clk_source 0 PULSE(0 {vdd} {half}u 5n 5n {half - 0.005}u {PERIOD_US}u)
 vpd pd_source 0 {pwl(pd_points, vdd, 5)}
 vrst rst_source 0 {pwl(rst_points, vdd, 5)}
-rclk clk_source clk 1k
-rpd pd_source pd 1k
-rrst rst_source rst_n 1k
 
 * Input pins and output loads, estimated wiring
-cclk clk 0 5f
-cpd pd 0 5f
-crst rst_n 0 5f
-csleep sleep 0 200f
-cpreset preset 0 50f
-cready ready 0 20f
-
-xsequencer clk rst_n pd sleep preset ready vdd 0 cauvo_sequencer
+{LOADS}
 
 .control
 set num_threads=1
@@ -101,15 +104,7 @@ vsupply vdd 0 {vdd}
 vclk clk_source 0 {clock}
 vpd pd_source 0 {vdd}
 vrst rst_source 0 {vdd}
-rclk clk_source clk 1k
-rpd pd_source pd 1k
-rrst rst_source rst_n 1k
-cclk clk 0 5f
-csleep sleep 0 200f
-cpreset preset 0 50f
-cready ready 0 20f
-
-xsequencer clk rst_n pd sleep preset ready vdd 0 cauvo_sequencer
+{LOADS}
 
 .control
 set num_threads=1
