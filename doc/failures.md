@@ -44,7 +44,10 @@ point and ran for more than 10 minutes. The testbench now ramps the input in a 2
 The amplitude is set by gmp against the node loss less the excess phase of the gmo OTAs, which
 acts as a negative conductance of 2 phi gm. The phase lag of gmo is 1.0 degree at K = 0.001 and
 7.2 degrees at 1 MHz, against about 2 degrees planned. The net conductance was measured by an AC
-analysis of the impedance of node I at the operating point, at nine control voltages.
+analysis of the impedance of node I at the operating point, at nine control voltages, which the
+``loop_balance`` testbench now holds (`signoff sim signoff/cauvo.toml loop_balance --corner tt`).
+Its last run, on the present design, gives -5.5% at 1.45 MHz, -4.5% at 380 kHz, -4.9% at 51 kHz,
+-2.9% at 1.4 kHz and -2.2% at the low clamp (570 Hz).
 
 | Attempt | Change | Net conductance, share of gm | Result |
 |---|---|---|---|
