@@ -23,7 +23,7 @@ section III.
                                      --ready
 
   vdda --> cauvo_bias --> vbp, vbpl, vrefm, vcm, vpre, vg1o
-  vctrl --> cauvo_tune --> vg2 (clamped between vg1o - n UT ln 20000 and vg1o), vg2p
+  vctrl --> cauvo_tune --> vg2 (clamped between vg1o - n UT ln 3000 and vg1o), vg2p
 
         +--> gmo1 (inp Q, inn vcm) --> I --+-- Rz -- Cint -- vss        out_i = I
         |                                  +<-- gmp (inp I, inn vcm, out I)
@@ -131,7 +131,7 @@ outputs:
 
 ## Using the project
 
-The project needs the tools of the `chip` machine: ngspice, xschem, Yosys, Icarus Verilog,
+The project needs these tools on the PATH: ngspice, xschem, Yosys, Icarus Verilog,
 OpenROAD with its flow scripts, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. It also
 needs `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
 signed off. Python packages (numpy, scipy, matplotlib, pytest) are installed into a virtual
