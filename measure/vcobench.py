@@ -173,14 +173,20 @@ def bench_tune(corner, end):
     """
     vctrl = 0.0 if end == "low" else corner.vdd
     rate = 500.0 if end == "low" else 1.5e6
-    wanted = 40
+    wanted, seen = 40, 0
     for attempt in range(3):
         path, stop = transient(corner, f"tune_{end}_{attempt}", vctrl, wanted + 2, rate)
         scale, (first, _) = read_wrdata(path, 2, stop=stop)
         swings = _swings(scale, first, RELEASE)
         if len(swings) >= wanted - 4:
             break
-        rate = 0.9 * len(swings) / (stop - RELEASE) if len(swings) >= 2 else rate / 8
+
+        # A longer run that shows no more cycles has a ring that died out
+        if seen and len(swings) <= seen:
+            fall = f", falling from {1e3 * swings[0]:.1f} to {1e3 * swings[-1]:.1f} mV" if swings else ""
+            raise MeasureError(f"the oscillation is not sustained: it stops after {len(swings)} cycles{fall}")
+        seen = len(swings)
+        rate = 0.9 * frequency(scale, first, start=RELEASE) if len(swings) >= 2 else rate / 8
         say(f"{corner.name}: {len(swings)} whole cycles, running again at {rate:.4g} Hz")
     else:
         raise MeasureError(f"only {len(swings)} whole cycles after the preset")

@@ -114,8 +114,8 @@ planted faults, both of which were caught.
 THD at 100 kHz and at 1 MHz is missed because the amplitude settles at 190 to 390 mV instead of
 near 125 mV. gmp's limiting knee is larger than planned, and the net negative conductance of the
 loop moves by a factor of two over the range, so gmp settles deep in its compression. Under
-mismatch the low clamp of the control range spreads by about 50 mV (sigma), and in half of the
-samples it lands where the oscillation dies. At ss_cold three of eight samples are not sustained
+mismatch the low clamp of the control range spreads by about 50 mV (sigma) both ways: in half of
+the samples it lands where the oscillation dies, and two sustained samples run above 1 kHz. At ss_cold three of eight samples are not sustained
 at the top of the range. The three attempts on the amplitude, and the other design failures, are
 in `doc/failures.md`. `signoff/pending` lists every open row with its figure, and the parts that
 are not built yet: the drawn core, the Verilog-A model, the planted layout and model faults, and

@@ -67,15 +67,16 @@ oscillation died. The clamp was moved to K = 1/2000, which gave 915 Hz at ss_col
 1 kHz, and then to K = 1/3000 (566 Hz at tt, 649 Hz at ss_cold, 549 Hz at ff_hot). The stretch row
 for 100 Hz is missed.
 
-**Ends of the range under mismatch.** In half of the mismatch samples at ss_cold and at ff_hot
-the low clamp lands between 130 and 200 Hz, where the net conductance is positive and the
-oscillation dies. A run of cauvo_bias and cauvo_tune alone over eight mismatch samples at tt puts
-vg2 - vg1o at the low clamp between -366 and -225 mV (sigma 48 mV, nominal about -290 mV). The step
-is the current in RL times RL, and that current is the difference of three NMOS sink units and two
-W=2 L=2 PMOS units, so the few percent of mismatch of each PMOS unit grows several times. At the top
-of the range, three of eight samples at ss_cold are not sustained, because Rz there cancels an
-excess phase of the same size as the loss. Both mismatch rows stay pending. The next steps are a
-clamp step fed by one large matched current source, and a deliberate loss that scales with gm.
+**Ends of the range under mismatch.** Of the eight mismatch samples at ss_cold and at ff_hot, four
+die out at the low clamp, and the four that sustain run at 254 to 1949 Hz, two of them above the 1
+kHz limit. The clamp therefore spreads both ways. A run of cauvo_bias and cauvo_tune alone over
+eight mismatch samples at tt puts vg2 - vg1o at the low clamp between -366 and -225 mV (sigma 48 mV,
+nominal about -290 mV). The step is the current in RL times RL, and that current is the difference
+of three NMOS sink units and two W=2 L=2 PMOS units, so the few percent of mismatch of each PMOS
+unit grows several times. At the top of the range, three of eight samples at ss_cold are not
+sustained (the other five run at 1.09 to 1.27 MHz), because Rz there cancels an excess phase of the
+same size as the loss. Both mismatch rows stay pending. The next steps are a clamp step fed by one
+large matched current source, and a deliberate loss that scales with gm.
 
 **Preset level.** With A0 at 122 mV and a settled amplitude of 222 mV, the wake-up envelope was
 still 12.9% low 200 us after pd fell at tt. A0 was raised to 200 mV at tt (PTAT, 180 to 236 mV
