@@ -106,7 +106,7 @@ mismatch rows.
 
 The last column says how each row stands: met, missed, or not measured where the bench gave no
 value (a mismatch sample whose oscillation was not sustained). The two stretch rows gate
-nothing. That run took 692 s of wall time and 84 CPU minutes on eight cores, including the two
+nothing. That run took 573 s of wall time and 70 CPU minutes on eight cores, including the two
 planted faults, both of which were caught.
 
 ### Open rows
