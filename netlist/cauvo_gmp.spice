@@ -1,58 +1,88 @@
-* Amplitude-limiting transconductor gmp
+* Amplitude-limiting conductance gmp with the designed loss
 
-.subckt cauvo_gmp_mirror iin iout vg1 vg2 vrefm vbp a s vdd vss
+.subckt cauvo_gmp_mirror iin iout vg1 vg2 vg2c vrefm vbp a s vdd vss
 
-* Input and output devices
-* One device each is a twentieth of the gmo mirror, so S sits near 0.20 V at the same vg1.
-XM1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.175 pd=10.58 ps=15.87 $ W/L 10 at Iss/40
-XM2 iout vg2 s vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.175 pd=10.58 ps=15.87 $ matched to XM1
+* Input, output and cascode units
+* Two units each carry the 0.65 uA of both pairs at about the density of gmo's M1.
+XM1_1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM1_2 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM2_1 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM2_2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice the density of M2, as in gmo
 
 * Loop compensation
-XCC iin s sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 $ 0.2 pF, margin 60 deg at Iss/20 and least K
+XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=20
 
-* Drive S from the mirror input, on the vbpl tail
+* Drive S from the mirror input, on the vbpm tail
 XAMP vrefm iin a vbp vdd vss cauvo_mirror_amp
 
 * Estimated wire loads
-CW1 iin vss 5f $ estimated wire load of D1
-CWS s vss 5f $ estimated wire load of S
+CW1 iin vss 4f $ estimated wire load of D1
+CWS s vss 4f $ estimated wire load of S
 
 .ends cauvo_gmp_mirror
 
-.subckt cauvo_gmp inp inn out vg1 vg2 vrefm vbp vdd vss
+.subckt cauvo_gmp inp inn out vg1 vg2 vg2c vrefm vbp vbpl vdd vss
 
-* Tails, 7 units a side of the vbpl reference for Iss/40
-XTA1 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA2 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA3 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA4 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA5 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA6 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA7 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB1 sb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB2 sb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB3 sb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB4 sb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB5 sb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB6 sb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB7 sb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mirror amplifier reference, 0.1 uA a unit
+XRB nr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbp unit, 0.5 uA
+XRN nr nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS vbpm nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_1 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five units share 0.5 uA
+XRD_2 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_3 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_4 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_5 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Degenerated input pair
-XPA d1a inp sa vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.175 uA
-XPB d1b inn sb vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.175 uA
-XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 21 kohm at tt, light degeneration
+* Limiting pair tails, 6 vbpl units a side
+XTA1 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA2 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA3 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA4 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA5 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA6 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB1 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB2 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB3 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB4 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB5 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB6 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Tunable mirrors, amplifier output joined to the common source
-XMA d1a out vg1 vg2 vrefm vbp sca sca vdd vss cauvo_gmp_mirror
-XMB d1b iob vg1 vg2 vrefm vbp scb scb vdd vss cauvo_gmp_mirror
+* Limiting pair
+* Light degeneration keeps the knee near 2 n UT, so gmp compresses where the loss is still linear.
+* Six tail units put gmp at about 1.2 times the loss. Seven gave 190 mV at 150 kHz, because gmo's
+* own lag adds about 2% of gm of negative conductance there.
+XPA d1a inp sa vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.15 uA
+XPB d1b inn sb vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRP sa sb vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 21 kohm
+
+* Loss pair tails, one vbp unit a side
+XLTA la vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLTB lb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Loss pair, inputs crossed so its current opposes gmp
+* Degeneration near 5, as in gmo, keeps the loss linear over the whole swing.
+XLA d1a inn la vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16 $ weak inversion at 0.5 uA
+XLB d1b inp lb vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
+XRL1 la l1 vss sky130_fd_pr__res_high_po W=0.35 L=115
+XRL2 l1 l2 vss sky130_fd_pr__res_high_po W=0.35 L=115
+XRL3 l2 l3 vss sky130_fd_pr__res_high_po W=0.35 L=115
+XRL4 l3 lb vss sky130_fd_pr__res_high_po W=0.35 L=115 $ 460 kohm in four pieces
+
+* Shared mirrors
+XMA d1a out vg1 vg2 vg2c vrefm vbpm sca sca vdd vss cauvo_gmp_mirror
+XMB d1b iob vg1 vg2 vg2c vrefm vbpm scb scb vdd vss cauvo_gmp_mirror
 
 * Unity mirror for the inn side
-XUD iob iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Vsg near vdd - vcm at 0.175 uA
-XUO out iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of XUD
+XUD iob iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.65 uA at K = 1
+XUO out iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XUD
 
 * Estimated wire loads
-CWA sa vss 5f $ estimated wire load of the inp tail
-CWB sb vss 5f $ estimated wire load of the inn tail
-CWU iob vss 5f $ estimated wire load of the unity mirror gate
+CWA sa vss 3f $ estimated wire load of the gmp tails
+CWB sb vss 3f
+CWL la vss 3f $ estimated wire load of the loss tails
+CWM lb vss 3f
+CWU iob vss 3f $ estimated wire load of the unity mirror gate
 
 .ends cauvo_gmp

@@ -1,6 +1,6 @@
 * Constant-linear-range OTA
 
-.subckt cauvo_ota inp inn out vg1 vg2 vrefm vbp vdd vss
+.subckt cauvo_ota inp inn out vg1 vg2 vg2c vrefm vbp vdd vss
 
 * Tails, 7 vbp units a side for Iss/2 = 3.5 uA
 XTA1 sa vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,11 +24,13 @@ XPB d1b inn sb vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8 ad=5.8 as=7.25 pd=4
 XRS sa sb vss sky130_fd_pr__res_high_po W=0.35 L=80 $ 80 kohm at tt, 10% gm drop near 270 mV
 
 * Tunable mirrors, amplifier output joined to the common source
-XMA d1a out vg1 vg2 vrefm vbp sca sca vdd vss cauvo_exp_mirror
-XMB d1b iob vg1 vg2 vrefm vbp scb scb vdd vss cauvo_exp_mirror
+XMA d1a out vg1 vg2 vg2c vrefm vbp sca sca vdd vss cauvo_exp_mirror
+XMB d1b iob vg1 vg2 vg2c vrefm vbp scb scb vdd vss cauvo_exp_mirror
 
 * Unity mirror for the inn side
-* The diode sits near vcm at K = 1, which keeps the two M2 drains at about the same voltage.
+* Keep this mirror small. Its diode pole scales with K as the oscillation frequency does, so its
+* lag is the same share of a cycle at every setting and acts as a negative conductance that Rz
+* cannot cancel. L = 2 W = 8 lagged 1.6 degrees, a net -2.6% of gm.
 XUD iob iob vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Vsg near vdd - vcm at 3.5 uA
 XUO out iob vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XUD
 

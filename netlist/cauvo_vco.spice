@@ -3,25 +3,25 @@
 .subckt cauvo_vco vctrl out_i out_q sleep preset vdd vss
 
 * Supply gate and integrator preset
-xpower sleep preset out_i out_q vcm vpre vdda vdd vss cauvo_power
+xpower sleep preset out_i out_q vcm vpre vbp vdda vdd vss cauvo_power
 
 * Bias and tuning
 xbias vbp vbpl vrefm vcm vpre vg1o vdda vss cauvo_bias
-xtune vctrl vg1o vg2 vg2p vbp vdda vss cauvo_tune
+xtune vctrl vg1o vg2 vg2c vbp vdda vss cauvo_tune
 
 * Integrator loop, I from Q and Q from minus I
-xgmo1 out_q vcm out_i vg1o vg2 vrefm vbp vdda vss cauvo_ota
-xgmo2 vcm out_i out_q vg1o vg2 vrefm vbp vdda vss cauvo_ota
+xgmo1 out_q vcm out_i vg1o vg2 vg2c vrefm vbp vdda vss cauvo_ota
+xgmo2 vcm out_i out_q vg1o vg2 vg2c vrefm vbp vdda vss cauvo_ota
 
-* Negative conductance on I
-xgmp out_i vcm out_i vg1o vg2p vrefm vbpl vdda vss cauvo_gmp
+* Negative conductance and designed loss on I
+xgmp out_i vcm out_i vg1o vg2 vg2c vrefm vbp vbpl vdda vss cauvo_gmp
 
 * Integrating capacitors, 3 x 0.378 pF each, top plate on the signal side
-xrzi out_i ci vss sky130_fd_pr__res_high_po_0p35 l=19.5    $ 24 kohm, Rz Cint of 27 ns offsets the gmo phase lag at the top
+xrzi out_i ci vss sky130_fd_pr__res_high_po_0p35 l=6    $ 7.4 kohm, offsets the mirror lag at the top of the range
 xci1 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 xci2 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 xci3 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
-xrzq out_q cq vss sky130_fd_pr__res_high_po_0p35 l=19.5    $ matches the I side
+xrzq out_q cq vss sky130_fd_pr__res_high_po_0p35 l=6    $ matches the I side
 xcq1 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 xcq2 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 xcq3 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
@@ -31,7 +31,7 @@ cwi out_i vss 40f    $ three OTA pins, the switch and the pin route
 cwq out_q vss 30f
 cwcm vcm vss 30f
 cwg2 vg2 vss 15f
-cwg2p vg2p vss 10f
+cwg2c vg2c vss 15f
 cwg1 vg1o vss 20f
 cwa vdda vss 50f
 
