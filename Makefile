@@ -10,11 +10,11 @@ CONFIG := signoff/cauvo.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl venv vco check test signoff pending headroom review clean
+.PHONY: all build netlists rtl venv vco check test signoff pending headroom review layout clean
 
 all: build
 
-build: venv netlists rtl
+build: venv netlists rtl layout
 
 # Python tools
 venv: $(VENV)/.done
@@ -43,6 +43,15 @@ build/rtl/cauvo_sequencer.v: rtl/cauvo_sequencer.sv flow/synth.tcl
 build/rtl/cauvo_sequencer.spice: build/rtl/cauvo_sequencer.v flow/netlist_spice.py
 	$(PYTHON) flow/netlist_spice.py $< $@
 
+# Drawn OTA core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: netlists
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cauvo_ota.tcl < /dev/null > build/layout/magic.log 2>&1
+	grep 'cauvo_ota:' build/layout/magic.log
+	test -s build/layout/cauvo_ota.gds
+
 # Main job: the VCO at the 100 kHz setting, typical corner
 vco: build
 	signoff sim $(CONFIG) oscillation --corner tt --out build/signoff/vco
@@ -56,6 +65,7 @@ test: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/cauvo_ota.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -4,7 +4,7 @@
 
 * Input device M1
 * Eight units of W/L 24 put M1 near an inversion coefficient of 0.1 at Iss. L = 0.5 keeps the
-* gate capacitance on S at a third of the L = 1 units, so the loop reaches 40 MHz.
+* gate capacitance on S at a third of the L = 1 units, so the loop is about twice as fast.
 XM1_1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ shares source strips with M2
 XM1_2 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM1_3 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -33,15 +33,11 @@ XMC_3 iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd
 XMC_4 iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * Loop compensation
-XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ 0.14 pF, about half the gate capacitance on S
-XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=10 $ 10 kohm zero, 57 deg at Iss and least K
+XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 $ 0.3 pF, sized with the real bias at Iss/20 and least K
+XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 20 kohm zero keeps the loop near 40 MHz at Iss/2
 
 * Drive S from the mirror input
 XAMP vrefm iin a vbp vdd vss cauvo_mirror_amp
 
-* Estimated wire loads
-CW1 iin vss 8f $ estimated wire load of D1
-CWS s vss 12f $ estimated wire load of the shared source row
-CWM m vss 5f $ estimated wire load of the cascode source
 
 .ends cauvo_exp_mirror

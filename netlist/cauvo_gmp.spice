@@ -11,7 +11,7 @@ XM2_2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.
 XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice the density of M2, as in gmo
 
 * Loop compensation
-XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 $ 60 deg at twice the resting input and least K
 XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=20
 
 * Drive S from the mirror input, on the vbpm tail
@@ -23,9 +23,9 @@ CWS s vss 4f $ estimated wire load of S
 
 .ends cauvo_gmp_mirror
 
-.subckt cauvo_gmp inp inn out vg1 vg2 vg2c vrefm vbp vbpl vdd vss
+.subckt cauvo_gmp_bias vbp vbpm vdd vss
 
-* Mirror amplifier reference, 0.1 uA a unit
+* Five units share one vbp unit's 0.5 uA
 XRB nr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbp unit, 0.5 uA
 XRN nr nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRS vbpm nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,6 +34,13 @@ XRD_2 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=
 XRD_3 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD_4 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD_5 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends cauvo_gmp_bias
+
+.subckt cauvo_gmp inp inn out vg1 vg2 vg2c vrefm vbp vbpl vdd vss
+
+* Mirror amplifier reference
+XREF vbp vbpm vdd vss cauvo_gmp_bias
 
 * Limiting pair tails, 6 vbpl units a side
 XTA1 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

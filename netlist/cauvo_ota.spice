@@ -34,9 +34,5 @@ XMB d1b iob vg1 vg2 vg2c vrefm vbp scb scb vdd vss cauvo_exp_mirror
 XUD iob iob vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Vsg near vdd - vcm at 3.5 uA
 XUO out iob vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XUD
 
-* Estimated wire loads
-CWA sa vss 5f $ estimated wire load of the inp tail
-CWB sb vss 5f $ estimated wire load of the inn tail
-CWU iob vss 5f $ estimated wire load of the unity mirror gate
 
 .ends cauvo_ota
