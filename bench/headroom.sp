@@ -1,61 +1,50 @@
-Cauvo headroom of the mirrors over the control range
+Cauvo headroom of the mirror output stacks at the negative peak
 
-.include $ROOT/netlist/cauvo_vco.spice
 .include $ROOT/netlist/cauvo_gmp.spice
+.include $ROOT/netlist/cauvo_vco.spice
 
-* Supply, control pin and the running state
+* Supply, control pin and a preset released at 2 us
 vsupply vdd 0 {vdd}
-vunit unit 0 0
-bcontrol control 0 v={vdd}*v(unit)
+vcontrol control 0 {vdd}
 rcontrol control vctrl 1k
+ccontrol vctrl 0 1p
 vsleep sleep 0 0
-vpreset preset 0 0
+vpreset preset_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+rpreset preset_drive preset 1k
 xvco vctrl out_i out_q sleep preset vdd 0 cauvo_vco
 cloadi out_i 0 0.2p
 cloadq out_q 0 0.2p
 
-* Least drain-source voltage of M1 and M2 in each OTA
-bgmo1 gmo1 0 v=min(min(v(xvco.xgmo1.d1a)-v(xvco.xgmo1.sca), v(out_i)-v(xvco.xgmo1.sca)),
-+ min(v(xvco.xgmo1.d1b)-v(xvco.xgmo1.scb), v(xvco.xgmo1.iob)-v(xvco.xgmo1.scb)))
-bgmo2 gmo2 0 v=min(min(v(xvco.xgmo2.d1a)-v(xvco.xgmo2.sca), v(out_q)-v(xvco.xgmo2.sca)),
-+ min(v(xvco.xgmo2.d1b)-v(xvco.xgmo2.scb), v(xvco.xgmo2.iob)-v(xvco.xgmo2.scb)))
-bgmp gmp 0 v=min(min(v(xvco.xgmp.d1a)-v(xvco.xgmp.sca), v(out_i)-v(xvco.xgmp.sca)),
-+ min(v(xvco.xgmp.d1b)-v(xvco.xgmp.scb), v(xvco.xgmp.iob)-v(xvco.xgmp.scb)))
+* Least Vds of M2 and its cascode in every mirror, and of the output PMOS
+* The drawn core keeps its net names in the extraction (x1/n becomes x1_n).
+bgmo1 gmo1 0 v=min(min(v(xvco.xgmo1.xma_m)-v(xvco.xgmo1.sca), v(out_i)-v(xvco.xgmo1.xma_m)),
++ min(min(v(xvco.xgmo1.xmb_m)-v(xvco.xgmo1.scb), v(xvco.xgmo1.iob)-v(xvco.xgmo1.xmb_m)), v(xvco.vdda)-v(out_i)))
+bgmo2 gmo2 0 v=min(min(v(xvco.xgmo2.xma_m)-v(xvco.xgmo2.sca), v(out_q)-v(xvco.xgmo2.xma_m)),
++ min(min(v(xvco.xgmo2.xmb_m)-v(xvco.xgmo2.scb), v(xvco.xgmo2.iob)-v(xvco.xgmo2.xmb_m)), v(xvco.vdda)-v(out_q)))
+bgmp gmp 0 v=min(min(v(xvco.xgmp.xma.m)-v(xvco.xgmp.sca), v(out_i)-v(xvco.xgmp.xma.m)),
++ min(v(xvco.xgmp.xmb.m)-v(xvco.xgmp.scb), v(xvco.xgmp.iob)-v(xvco.xgmp.xmb.m)))
 
-* Margin over 4 UT, and the tuning step
-bleast least 0 v=min(min(v(gmo1), v(gmo2)), v(gmp)) - 4*8.617333e-5*(temper+273.15)
-btune tune 0 v=v(xvco.vg2)-v(xvco.vg1o)
+* Margin over 4 UT + 20 mV
+bleast least 0 v=min(min(v(gmo1), v(gmo2)), v(gmp)) - 4*8.617333e-5*(temper+273.15) - 0.02
 
 .control
 set num_threads=1
+save out_i out_q least gmo1 gmo2 gmp
 
-* Operating points at both ends
-alter vunit dc=0
-op
-let low = v(least)
-print v(gmo1) v(gmo2) v(gmp)
-alter vunit dc=1
-op
-let high = v(least)
-print v(gmo1) v(gmo2) v(gmp)
-let vds_margin_low_mv = 1e3*op1.low
-let vds_margin_high_mv = 1e3*op2.high
-print vds_margin_low_mv vds_margin_high_mv
+* Run the top of the range for about 40 cycles and read the last 12
+tran 2n 32u 0 2n
+meas tran least_high min v(least) from=23u to=32u
+meas tran amplitude_high pp v(out_i) from=23u to=32u
+let vds_margin_high_mv = 1e3*least_high
+let swing_high_mv = 500*amplitude_high
 
-* Sweep the control pin from 0 to vdd
-dc vunit 0 1 0.025
-let count = length(v(tune))
-let steps = v(tune)[1,count-1] - v(tune)[0,count-2]
-let reversals = 0
-let index = 0
-while index < count - 1
-  if steps[index] < -1e-4
-    let reversals = reversals + 1
-  end
-  let index = index + 1
-end
-let tuning_reversals = reversals
-let supply_max_ua = -1e6*vecmin(i(vsupply))
-print tuning_reversals supply_max_ua
+* Run the low end for about 30 cycles and read the last 10
+alter vcontrol dc=0
+tran 10u 50m 0 10u
+meas tran least_low min v(least) from=33m to=50m
+meas tran amplitude_low pp v(out_i) from=33m to=50m
+let vds_margin_low_mv = 1e3*least_low
+let swing_low_mv = 500*amplitude_low
+print vds_margin_high_mv swing_high_mv vds_margin_low_mv swing_low_mv
 .endc
 .end

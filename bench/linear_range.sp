@@ -2,49 +2,33 @@ Linear input range over three decades of gm
 
 .include $ROOT/netlist/cauvo_gmp.spice
 
-* Supplies after the header drop
-Vdd1 vdd1 0 {vdd - 0.02}
+* Supply after the header drop
 Vdda vdda 0 {vdd - 0.02}
 
-* Input common mode, rising with temperature as the bias block's does
-Bcm cm 0 V = 0.57 + 0.0007*temper
+* Bias, and one tuning block for each setting
+XB vbp vbpl vrefm vcm vpre vg1o vdda 0 cauvo_bias
+Vc1 c1 0 {vdd}
+Vc2 c2 0 {vdd}
+Vc3 c3 0 {vdd}
+Vc4 c4 0 {vdd}
+XT1 c1 vg1o g1 gc1 vbp vdda 0 cauvo_tune
+XT2 c2 vg1o g2 gc2 vbp vdda 0 cauvo_tune
+XT3 c3 vg1o g3 gc3 vbp vdda 0 cauvo_tune
+XT4 c4 vg1o g4 gc4 vbp vdda 0 cauvo_tune
 
-* Tail references, 0.5 uA and 25 nA a unit
-Ibp vbp 0 0.5u
-XBP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ibpl vbpl 0 25n
-XBPL vbpl vbpl vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vrefm vrefm 0 0.4
-
-* M1 replica at the density of Iss/2, source held at 0.20 V
-Vsrc srep 0 0.2
-Ig1 vdda vg1 0.4375u
-XG1 vg1 vg1 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-
-* Tuning gates a decade apart, each from a replica at K times the density
-Ig2 vdda vg2b 43.75n
-XG2 vg2b vg2b srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Ig3 vdda vg2c 4.375n
-XG3 vg2c vg2c srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Ig4 vdda vg2d 0.4375n
-XG4 vg2d vg2d srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-
-* gmp tuning gate, a PTAT step of 40 mV at 27 C below vg2 at the top of the range
-Bg2p vg2p 0 V = v(vg1) - 0.04*(temper + 273.15)/300.15
-
-* Differential input, one slow ramp for every device
-Vd vd 0 pwl(0 -0.4 2m 0.4)
+* Differential input about a buffered copy of vcm, one slow ramp for every device
+* The copy takes the output currents, which would pull the reference string.
+Ecm cm 0 vcm 0 1
+Vd vd 0 dc 0 ac 1 pwl(0 -0.4 2m 0.4)
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 
-* gmo at K = 1, 0.1, 0.01 and 0.001
-X1 inp inn o1 vg1 vg1 vrefm vbp vdd1 0 cauvo_ota
-X2 inp inn o2 vg1 vg2b vrefm vbp vdda 0 cauvo_ota
-X3 inp inn o3 vg1 vg2c vrefm vbp vdda 0 cauvo_ota
-X4 inp inn o4 vg1 vg2d vrefm vbp vdda 0 cauvo_ota
-
-* gmp at its own tail bias
-X5 inp inn o5 vg1 vg2p vrefm vbpl vdda 0 cauvo_gmp
+* gmo at four settings, and gmp with its loss at the top
+X1 inp inn o1 vg1o g1 gc1 vrefm vbp vdda 0 cauvo_ota
+X2 inp inn o2 vg1o g2 gc2 vrefm vbp vdda 0 cauvo_ota
+X3 inp inn o3 vg1o g3 gc3 vrefm vbp vdda 0 cauvo_ota
+X4 inp inn o4 vg1o g4 gc4 vrefm vbp vdda 0 cauvo_ota
+X5 inp inn o5 vg1o g1 gc1 vrefm vbp vbpl vdda 0 cauvo_gmp
 
 * Outputs held at the common mode
 Vo1 o1 cm 0
@@ -56,10 +40,67 @@ Vo5 o5 cm 0
 .control
 set num_threads=1
 
-* Operating point at zero input
+* Find the control voltages a decade of gm apart
+* A sweep of one tuning block gives a first guess a decade of a nominal n UT apart, and three
+* secant steps on log gm refine each one, since the slope factor is only known from the run.
+* Values are kept in variables, because vectors do not outlive the plot that made them.
+dc vc4 0 1.6 0.01
+let shift = v(g4) - v(vg1o)
+meas dc guess2 when shift=-0.077 cross=1
+meas dc guess3 when shift=-0.154 cross=1
+meas dc guess4 when shift=-0.231 cross=1
+set guess2 = "$&guess2"
+set guess3 = "$&guess3"
+set guess4 = "$&guess4"
 op
-print v(cm) v(x1.sca) v(x1.d1a) v(x1.sa) v(x1.iob) v(x4.sca) v(x4.d1a) v(x4.sa) v(x4.iob) v(x5.sca) v(x5.d1a) v(x5.sa)
-let supply_ua = -i(vdd1)*1e6
+ac lin 1 1k 1k
+let top = mag(i(vo1))
+set top = "$&top"
+foreach setting 2 3 4
+  let wanted = $top/10^($setting - 1)
+  set wanted = "$&wanted"
+  if $setting = 2
+    let start = $guess2
+  end
+  if $setting = 3
+    let start = $guess3
+  end
+  if $setting = 4
+    let start = $guess4
+  end
+  let above = start + 0.02
+  set low = "$&start"
+  set high = "$&above"
+  alter vc$setting dc = $high
+  op
+  ac lin 1 1k 1k
+  let gain = ln(mag(i(vo$setting)))
+  set loggain_high = "$&gain"
+  repeat 3
+    alter vc$setting dc = $low
+    op
+    ac lin 1 1k 1k
+    let gain = ln(mag(i(vo$setting)))
+    let next = $low + (ln($wanted) - gain)*($high - $low)/($loggain_high - gain)
+    set loggain_high = "$&gain"
+    set high = $low
+    set low = "$&next"
+  end
+  alter vc$setting dc = $low
+end
+
+* Check the settings
+op
+ac lin 1 1k 1k
+let gm_k1_us = 1e6*mag(i(vo1))
+let gm_k01_ratio = mag(i(vo1))/mag(i(vo2))
+let gm_k001_ratio = mag(i(vo1))/mag(i(vo3))
+let gm_k0001_ratio = mag(i(vo1))/mag(i(vo4))
+let gmp_net_pct = -100*real(i(vo5))/real(i(vo1))
+print gm_k1_us gm_k01_ratio gm_k001_ratio gm_k0001_ratio gmp_net_pct
+op
+print v(c2) v(c3) v(c4) v(vcm) v(x1.sca) v(x1.xma.m) v(x1.d1a) v(x4.sca) v(x5.sca)
+let supply_ua = -i(vdda)*1e6
 print supply_ua
 
 * Sweep the differential input
@@ -70,36 +111,6 @@ linearize
 let vdiff = v(vd)
 setscale vdiff
 wrdata linear_range.txt i(vo1) i(vo2) i(vo3) i(vo4) i(vo5)
-
-* Estimate each 10% gm drop for a quick look
-let gm1 = deriv(i(vo1))
-let gm2 = deriv(i(vo2))
-let gm3 = deriv(i(vo3))
-let gm4 = deriv(i(vo4))
-let gm5 = deriv(i(vo5))
-meas tran gm0_k1 find gm1 at=0
-meas tran gm0_k01 find gm2 at=0
-meas tran gm0_k001 find gm3 at=0
-meas tran gm0_k0001 find gm4 at=0
-meas tran gm0_gmp find gm5 at=0
-let thr1 = 0.9*gm0_k1
-let thr2 = 0.9*gm0_k01
-let thr3 = 0.9*gm0_k001
-let thr4 = 0.9*gm0_k0001
-let thr5 = 0.9*gm0_gmp
-meas tran edge1 when gm1=$&thr1 fall=1 from=0
-meas tran edge2 when gm2=$&thr2 fall=1 from=0
-meas tran edge3 when gm3=$&thr3 fall=1 from=0
-meas tran edge4 when gm4=$&thr4 fall=1 from=0
-meas tran edge5 when gm5=$&thr5 fall=1 from=0
-let range_est_k1_mv = edge1*1e3
-let range_est_k01_mv = edge2*1e3
-let range_est_k001_mv = edge3*1e3
-let range_est_k0001_mv = edge4*1e3
-let range_est_gmp_mv = edge5*1e3
-let gm0_k1_us = gm0_k1*1e6
-let gm0_gmp_us = gm0_gmp*1e6
-print gm0_k1_us gm0_gmp_us range_est_k1_mv range_est_k01_mv range_est_k001_mv range_est_k0001_mv range_est_gmp_mv
 .endc
 
 .end

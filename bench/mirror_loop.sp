@@ -6,13 +6,18 @@ Mirror loop gain by Tian's method
 * Supply after the header drop
 Vdda vdda 0 {vdd - 0.02}
 
+* Bias and tuning at both ends of the control range
+Vlow clow 0 0
+Vhigh chigh 0 {vdd}
+XBL vbpl0 vbpll0 vrefml vcml vprel vg1l vdda 0 cauvo_bias
+XTL clow vg1l vg2l vg2cl vbpl0 vdda 0 cauvo_tune
+XBH vbph vbplh vrefmh vcmh vpreh vg1h vdda 0 cauvo_bias
+XTH chigh vg1h vg2h vg2ch vbph vdda 0 cauvo_tune
+
 * gmo half-circuit
-* The mirror input comes through a tail and an input device as in the OTA, set by an ideal
-* reference. vg1 is a replica of one M1 unit at the density of Iss/2 with its source at 0.20 V,
-* and vg2 a replica at K times that density.
-.subckt gmo_point vdd a s iin=3.5u k=1
-Ibias vbp 0 0.5u
-XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The input current comes through a tail and an input device as in the OTA. Only the tail's
+* reference is a bench source.
+.subckt gmo_point vdd a s vg1 vg2 vg2c vrefm vbp vcm iin=3.5u
 Iref ref 0 {iin/7}
 XREF ref ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT1 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,54 +28,33 @@ XT5 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XT6 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT7 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN d1 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-Vcm vcm 0 0.6
-Vrefm vrefm 0 0.4
-Vsrc srep 0 0.2
-Ig1 vdd vg1 0.4375u
-XG1 vg1 vg1 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Ig2 vdd vg2 {k*0.4375u}
-XG2 vg2 vg2 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMIR d1 out vg1 vg2 vrefm vbp a s vdd 0 cauvo_exp_mirror
+XMIR d1 out vg1 vg2 vg2c vrefm vbp a s vdd 0 cauvo_exp_mirror
 XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends gmo_point
 
-* gmp half-circuit, on the 25 nA reference
-.subckt gmp_point vdd a s iin=3.5u k=1
-Ibias vbp 0 25n
-XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Iref ref 0 {iin/7}
+* gmp half-circuit, its input through the loss device
+.subckt gmp_point vdd a s vg1 vg2 vg2c vrefm vbp vcm iin=0.65u
+XB vbp vbpm vdd 0 cauvo_gmp_bias
+Iref ref 0 {iin}
 XREF ref ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT1 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT4 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT5 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT6 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT7 tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN d1 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vcm vcm 0 0.6
-Vrefm vrefm 0 0.4
-Vsrc srep 0 0.2
-Ig1 vdd vg1 0.4375u
-XG1 vg1 vg1 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Ig2 vdd vg2 {k*0.4375u}
-XG2 vg2 vg2 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMIR d1 out vg1 vg2 vrefm vbp a s vdd 0 cauvo_gmp_mirror
-XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN d1 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
+XMIR d1 out vg1 vg2 vg2c vrefm vbpm a s vdd 0 cauvo_gmp_mirror
+XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gmp_point
 
 * gmo at Iss/20 and Iss, least and greatest K, then Iss/2 at K = 1
-X1 vdda a1 s1 gmo_point iin=0.35u k=5e-5
-X2 vdda a2 s2 gmo_point iin=0.35u k=1
-X3 vdda a3 s3 gmo_point iin=7u k=5e-5
-X4 vdda a4 s4 gmo_point iin=7u k=1
-X5 vdda a5 s5 gmo_point iin=3.5u k=1
+X1 vdda a1 s1 vg1l vg2l vg2cl vrefml vbpl0 vcml gmo_point iin=0.35u
+X2 vdda a2 s2 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=0.35u
+X3 vdda a3 s3 vg1l vg2l vg2cl vrefml vbpl0 vcml gmo_point iin=7u
+X4 vdda a4 s4 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=7u
+X5 vdda a5 s5 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=3.5u
 
-* gmp at a twentieth and all of its own Iss, least and greatest K
-X6 vdda a6 s6 gmp_point iin=17.5n k=5e-5
-X7 vdda a7 s7 gmp_point iin=17.5n k=1
-X8 vdda a8 s8 gmp_point iin=0.35u k=5e-5
-X9 vdda a9 s9 gmp_point iin=0.35u k=1
+* gmp at a tenth and twice its resting input, least and greatest K
+X6 vdda a6 s6 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=65n
+X7 vdda a7 s7 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=65n
+X8 vdda a8 s8 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=1.3u
+X9 vdda a9 s9 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=1.3u
 
 * Break each loop between the amplifier output a and the common source s
 Vi1 a1 s1 dc 0 ac 1
@@ -97,7 +81,8 @@ set num_threads=1
 
 * Check the operating points
 op
-print v(s1) v(x1.d1) v(s3) v(x3.d1) v(s4) v(x4.d1) v(s6) v(s9) v(x9.d1)
+print v(vg1l) v(vg2l) v(vg1h) v(vg2h) v(vg2ch) v(vrefmh) v(vcmh)
+print v(s1) v(x1.d1) v(s3) v(x3.d1) v(s4) v(x4.d1) v(x4.xmir.m) v(s6) v(s9) v(x9.d1)
 
 * Inject voltage
 ac dec 40 1k 10g
@@ -153,17 +138,17 @@ repeat 9
   let j = j + 1
 end
 
-* Report the worst margins
-let lows = vector(6)
+* Report the worst margins, grouped by input current
+let lows = vector(4)
 let lows[0] = pm[0]
 let lows[1] = pm[1]
 let lows[2] = pm[5]
 let lows[3] = pm[6]
-let lows[4] = pm[7]
-let lows[5] = pm[8]
-let highs = vector(2)
+let highs = vector(4)
 let highs[0] = pm[2]
 let highs[1] = pm[3]
+let highs[2] = pm[7]
+let highs[3] = pm[8]
 let margin_low_current_deg = vecmin(lows)
 let margin_high_current_deg = vecmin(highs)
 let ugf_mid_mhz = fu[4]/1e6
