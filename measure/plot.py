@@ -13,8 +13,11 @@ from .waves import MeasureError, read_wrdata  # noqa: E402
 
 
 def outputs(source, target, cycles=4, title="Cauvo outputs"):
-    """Plot the last cycles of out_i and out_q from a two-vector wrdata file."""
-    scale, (first, second) = read_wrdata(source, 2)
+    """Plot the last cycles of out_i and out_q, the first two vectors of a wrdata file."""
+    scale, values = read_wrdata(source)
+    if len(values) < 2:
+        raise MeasureError(f"{source}: out_i and out_q are not both in the file")
+    first, second = values[:2]
     period = 1 / frequency(scale, first, start=scale[len(scale) // 2])
     keep = scale >= scale[-1] - cycles * period
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)

@@ -3,10 +3,12 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .waves import MeasureError, window
+from .waves import MeasureError, checked, window
 
 POINTS_PER_CYCLE = 256
 HARMONICS = 9
+SETTLE_SPAN = 10
+SETTLE_PCT = 0.5
 
 
 def rising_crossings(scale, values, level=None, hysteresis=0.2):
@@ -15,6 +17,7 @@ def rising_crossings(scale, values, level=None, hysteresis=0.2):
     The signal must fall below level - hysteresis * amplitude between two crossings, so ripple
     near the level counts once. level defaults to the middle of the signal's range.
     """
+    scale, values = checked(scale, values)
     top, bottom = float(np.max(values)), float(np.min(values))
     half = (top - bottom) / 2
     if half <= 0:
@@ -122,17 +125,53 @@ def envelope_at(scale, values, when, start=None):
     return _half_swing(scale, values, crossings[place - 1], crossings[place])
 
 
+def _fundamentals(scale, reference, other, cycles, start, stop):
+    """Complex fundamentals of the reference and of another signal over the reference's whole cycles."""
+    scale_in, values, crossings = _cycles(scale, reference, cycles, start, stop)
+    count = len(crossings) - 1
+    _, other = window(scale, other, start, stop)
+    return [_spectrum(scale_in, signal, crossings[0], crossings[-1], count)[count] for signal in (values, other)]
+
+
+def fundamental_amplitude(scale, reference, values, cycles=None, start=None, stop=None):
+    """Peak amplitude of the fundamental of values, over the whole cycles of the reference."""
+    return float(2 * abs(_fundamentals(scale, reference, values, cycles, start, stop)[1]))
+
+
+def cycle_mean(scale, reference, values, cycles=None, start=None, stop=None):
+    """Mean of values over the whole cycles of the reference."""
+    scale_in, _, crossings = _cycles(scale, reference, cycles, start, stop)
+    _, values = window(scale, values, start, stop)
+    grid = np.linspace(crossings[0], crossings[-1], (len(crossings) - 1) * POINTS_PER_CYCLE + 1)
+    return float(np.trapezoid(np.interp(grid, scale_in, values), grid) / (crossings[-1] - crossings[0]))
+
+
 def quadrature_error(scale, first, second, cycles=None, start=None, stop=None):
     """How far the fundamentals of two signals are from 90 degrees apart, in degrees, over the first one's cycles."""
-    scale_in, values, crossings = _cycles(scale, first, cycles, start, stop)
-    count = len(crossings) - 1
-    _, other = window(scale, second, start, stop)
-    one = _spectrum(scale_in, values, crossings[0], crossings[-1], count)[count]
-    two = _spectrum(scale_in, other, crossings[0], crossings[-1], count)[count]
+    one, two = _fundamentals(scale, first, second, cycles, start, stop)
     if abs(two) < 1e-3 * abs(one):
         raise MeasureError("the second signal has no fundamental")
     apart = (np.degrees(np.angle(two) - np.angle(one)) + 180) % 360 - 180
     return float(abs(abs(apart) - 90))
+
+
+def envelope_trend(swings, span=SETTLE_SPAN, tolerance=SETTLE_PCT):
+    """("settled", "growing" or "decaying", change in percent) of per-cycle amplitudes over `span` cycles.
+
+    The change compares the mean of the last five cycles with that of the five cycles `span` before
+    them, and the envelope has settled when it lies within `tolerance` percent.
+    """
+    _, swings = checked(np.arange(len(swings)), swings)
+    if len(swings) < span + 5:
+        raise MeasureError(f"{len(swings)} cycles, at least {span + 5} are needed to judge the envelope")
+    if np.any(swings <= 0):
+        raise MeasureError("a cycle has no swing")
+    change = 100 * float(np.mean(swings[-5:]) / np.mean(swings[-span - 5:-span]) - 1)
+    if change >= tolerance:
+        return "growing", change
+    if change <= -tolerance:
+        return "decaying", change
+    return "settled", change
 
 
 def linear_range(inputs, outputs, drop=0.1):
@@ -140,7 +179,7 @@ def linear_range(inputs, outputs, drop=0.1):
 
     The range is the smaller of the two sides, as magnitudes.
     """
-    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    inputs, outputs = checked(inputs, outputs, ordered=False)
     order = np.argsort(inputs)
     inputs, outputs = inputs[order], outputs[order]
     if len(inputs) < 8 or np.any(np.diff(inputs) <= 0):

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .signal import _half_swing, amplitude, envelope_at, frequency, quadrature_error, rising_crossings, thd
-from .waves import MeasureError, read_wrdata
+from .signal import (_half_swing, amplitude, cycle_mean, envelope_at, envelope_trend, frequency, fundamental_amplitude,
+                     quadrature_error, rising_crossings, thd)
+from .waves import MeasureError, checked, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD = "0.2p"
@@ -24,6 +25,19 @@ ATTEMPTS = 5
 SEQUENCER_CELLS = ROOT / "build" / "rtl" / "cauvo_sequencer.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CLOCK_HZ = 32768.0
+EDGE = 2e-9
+PD_FALLS = 1.5 / CLOCK_HZ + EDGE / 2 + 20e-9
+
+# The sequencer releases the preset at most 61 us after pd falls
+RELEASE_LATEST = 100e-6
+
+# The clock edge that releases the preset kicks out_i by several millivolts
+PRESET_LEAD = 100e-9
+
+# Sustained oscillation at the ends of the control range
+FLOOR = 0.025
+FIRST_CYCLES, MOST_CYCLES = 40, 320
+TUNE_RUNS = 6
 
 
 @dataclass
@@ -165,38 +179,52 @@ def find_setting(corner, target):
 # Benches
 
 def bench_tune(corner, end):
-    """Frequency at one end of the control range, reported only where the oscillation is sustained.
+    """Frequency at one end of the control range, reported only for a settled, sustained oscillation.
 
-    The envelope of the last five cycles must lie within 3% of the five before, or above them, and
-    above 25 mV, so a ring that decays from the preset fails. A run that shows fewer cycles than
-    wanted is repeated at the frequency that it found.
+    The run is doubled from 40 cycles up to 320 until the envelope changes by less than 0.5% over
+    ten cycles, so a slow ring is judged where it ends and not where it starts. A settled envelope
+    must lie above 25 mV. Every run after the first is sized by the frequency that the run before
+    found. A run at a guessed frequency that shows too few cycles is repeated, while one at a
+    measured frequency has a ring that died out.
     """
     vctrl = 0.0 if end == "low" else corner.vdd
     rate = 500.0 if end == "low" else 1.5e6
-    wanted, seen = 40, 0
-    for attempt in range(3):
+    wanted, measured = FIRST_CYCLES, False
+    for attempt in range(TUNE_RUNS):
         path, stop = transient(corner, f"tune_{end}_{attempt}", vctrl, wanted + 2, rate)
         scale, (first, _) = read_wrdata(path, 2, stop=stop)
         swings = _swings(scale, first, RELEASE)
-        if len(swings) >= wanted - 4:
-            break
+        if len(swings) < 0.9 * wanted:
 
-        # A longer run that shows no more cycles has a ring that died out
-        if seen and len(swings) <= seen:
-            fall = f", falling from {1e3 * swings[0]:.1f} to {1e3 * swings[-1]:.1f} mV" if swings else ""
-            raise MeasureError(f"the oscillation is not sustained: it stops after {len(swings)} cycles{fall}")
-        seen = len(swings)
-        rate = 0.9 * frequency(scale, first, start=RELEASE) if len(swings) >= 2 else rate / 8
-        say(f"{corner.name}: {len(swings)} whole cycles, running again at {rate:.4g} Hz")
+            # A run sized by a measured frequency that shows too few cycles has a ring that died out
+            if measured or (attempt and len(swings) < 2):
+                fall = f", falling from {1e3 * swings[0]:.1f} to {1e3 * swings[-1]:.1f} mV" if swings else ""
+                raise MeasureError(f"the oscillation is not sustained: it stops after {len(swings)} cycles{fall}")
+            measured = len(swings) >= 2
+            rate = 0.9 * frequency(scale, first, start=RELEASE) if measured else rate / 8
+            say(f"{corner.name}: {len(swings)} whole cycles, running again at {rate:.4g} Hz")
+            continue
+
+        # Judge the envelope, and double the run while it still moves
+        state, change = envelope_trend(swings)
+        recent = float(np.mean(swings[-5:]))
+        say(f"{corner.name}: {len(swings)} cycles, {1e3 * recent:.1f} mV over the last five, {change:+.2f}% over ten cycles, {state}")
+        if state == "settled" or wanted >= MOST_CYCLES or (state == "decaying" and recent < FLOOR):
+            break
+        wanted, rate, measured = 2 * wanted, frequency(scale, first, start=RELEASE), True
     else:
-        raise MeasureError(f"only {len(swings)} whole cycles after the preset")
-    recent, before = np.mean(swings[-5:]), np.mean(swings[-10:-5])
-    change = 100 * (recent / before - 1)
-    say(f"{corner.name}: amplitude {1e3 * swings[1]:.1f} mV in cycle 2, {1e3 * recent:.1f} mV over the last five cycles")
+        raise MeasureError(f"no judgement of the envelope in {TUNE_RUNS} runs, {len(swings)} whole cycles in the last")
+
     print(f"amplitude_last_mv = {1e3 * recent:.4g}")
     print(f"envelope_change_pct = {change:.4g}")
-    if change < -3 or recent < 0.025:
-        raise MeasureError(f"the oscillation is not sustained: {1e3 * recent:.1f} mV, {change:+.1f}% over the last five cycles")
+    print(f"cycles_run = {len(swings)}")
+    late = swings[len(swings) // 2:]
+    trend = (f"{1e3 * recent:.1f} mV, {change:+.2f}% over the last ten of {len(swings)} cycles, "
+             f"{1e3 * min(late):.1f} to {1e3 * max(late):.1f} mV over the last {len(late)}")
+    if state == "decaying" or recent < FLOOR:
+        raise MeasureError(f"the oscillation is not sustained: {trend}")
+    if state == "growing":
+        raise MeasureError(f"the oscillation is not settled: {trend}")
     print(f"f_hz = {frequency(scale, first, cycles=len(swings) // 2):.6g}")
 
 
@@ -207,81 +235,117 @@ def _swings(scale, values, start):
     return [_half_swing(scale, values, first, last) for first, last in zip(crossings[:-1], crossings[1:])]
 
 
-def settled_run(corner, title, target, settle, measured):
-    """Both outputs at the target setting, and the time after the settling cycles."""
+def settled_run(corner, title, target, settle, measured, saved):
+    """The saved vectors at the target setting, and the time after the settling cycles."""
     vctrl, _ = find_setting(corner, target)
-    path, stop = transient(corner, title, vctrl, settle + measured, target)
-    scale, (first, second) = read_wrdata(path, 2, stop=stop)
-    return vctrl, scale, first, second, RELEASE + settle / target
+    path, stop = transient(corner, title, vctrl, settle + measured, target, saved)
+    scale, values = read_wrdata(path, len(saved.split()), stop=stop)
+    return vctrl, scale, values, RELEASE + settle / target
 
 
-def bench_thd(corner, target):
-    vctrl, scale, first, second, start = settled_run(corner, "thd", target, 10, 30)
-    figures = {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=start),
-               "thd_i_dbc": thd(scale, first, start=start), "thd_q_dbc": thd(scale, second, start=start)}
+def output_figures(scale, first, second, cycles=None, start=None):
+    """Frequency of out_i and the peak amplitudes of both outputs, over the same span of whole cycles."""
+    amplitudes = [1e3 * amplitude(scale, values, cycles, start) for values in (first, second)]
+    return {"f_hz": frequency(scale, first, cycles, start), "amplitude_i_mv": amplitudes[0], "amplitude_q_mv": amplitudes[1],
+            "amplitude_mv": min(amplitudes)}
+
+
+def thd_figures(scale, first, second, vg2, start):
+    """Distortion of both outputs, their amplitudes and the ripple of vg2 at the fundamental."""
+    figures = output_figures(scale, first, second, start=start)
+    figures["thd_i_dbc"], figures["thd_q_dbc"] = (thd(scale, values, start=start) for values in (first, second))
     figures["thd_dbc"] = max(figures["thd_i_dbc"], figures["thd_q_dbc"])
+    figures["vg2_ripple_mv"] = 1e3 * fundamental_amplitude(scale, first, vg2, start=start)
     return figures
 
 
-def bench_oscillation(corner, target):
-    vctrl, scale, first, second, start = settled_run(corner, "oscillation", target, 30, 10)
-    amplitudes = [amplitude(scale, values, start=start) for values in (first, second)]
-    return {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=start), "amplitude_i_mv": 1e3 * amplitudes[0],
-            "amplitude_q_mv": 1e3 * amplitudes[1], "amplitude_mv": 1e3 * min(amplitudes),
-            "quadrature_error_deg": quadrature_error(scale, first, second, start=start)}
+def bench_thd(corner, target):
+    vctrl, scale, (first, second, vg2), start = settled_run(corner, "thd", target, 10, 30, "v(out_i) v(out_q) v(xvco.vg2)")
+    return {"vctrl_v": vctrl, **thd_figures(scale, first, second, vg2, start)}
 
 
-def bench_supply(corner, target):
-    vctrl, _ = find_setting(corner, target)
-    settle, measured = 10, 20
-    path, stop = transient(corner, "supply", vctrl, settle + measured, target, saved="v(out_i) i(vsupply)")
-    scale, (first, current) = read_wrdata(path, 2, stop=stop)
-    crossings = rising_crossings(scale, first)
-    crossings = crossings[crossings >= RELEASE + settle / target]
-    if len(crossings) < 11:
-        raise MeasureError("too few whole cycles to average the supply current")
-    keep = (scale >= crossings[0]) & (scale <= crossings[-1])
-    mean = -np.trapezoid(current[keep], scale[keep]) / (scale[keep][-1] - scale[keep][0])
-    return {"vctrl_v": vctrl, "f_hz": frequency(scale, first, start=crossings[0]), "current_ua": 1e6 * mean}
+def sequencer_sources():
+    """Clock, reset and power-down request for cauvo_top, pd falling at PD_FALLS.
 
-
-def bench_wakeup(corner, target):
-    """pd falls 20 ns after a rising clk edge, so the preset is held for the longest time.
-
-    The clock rises at half a period and every period after. The run tightens the truncation
-    error tolerance (trtol), because with the default the kit's flops lose their state at ff_hot.
+    The clock rises at half a period and every period after, so pd falls 20 ns after a rising clk
+    edge and the preset is held for the longest time. The run tightens the truncation error
+    tolerance (trtol), because with the default the kit's flops lose their state at ff_hot.
     """
-    vctrl, _ = find_setting(corner, target)
     period = 1 / CLOCK_HZ
-    edge = 2e-9
-    falls = 1.5 * period + edge / 2 + 20e-9
-    later, final = 200e-6, 700e-6
-    stop = float(f"{falls + final + 12 / target:.6g}")
-    sources = "\n".join([
+    return "\n".join([
         "* Always-on clock, reset and power-down request, through 1 kohm with 2 ns edges",
-        f"vclock clock_drive 0 pulse(0 {{vdd}} {period / 2:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        f"vclock clock_drive 0 pulse(0 {{vdd}} {period / 2:.6g} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",
         "rclock clock_drive clk 1k",
         "vreset reset_drive 0 {vdd}",
         "rreset reset_drive rst_n 1k",
-        f"vpd pd_drive 0 pwl(0 {{vdd}} {falls:.6g} {{vdd}} {falls + edge:.6g} 0)",
+        f"vpd pd_drive 0 pwl(0 {{vdd}} {PD_FALLS:.6g} {{vdd}} {PD_FALLS + EDGE:.6g} 0)",
         "rpd pd_drive pd 1k",
         "cready ready 0 10f",
         ".option trtol=1"])
-    deck = vco_deck(corner, "wakeup", vctrl, f"tran {1 / (target * 200):.4g} {stop:.6g} 0 {1 / (target * 200):.4g}",
-                    "v(out_i) v(out_q) v(xdut.preset)", top=True, sources=sources)
-    path = simulate(corner, "wakeup", deck)
-    scale, (first, second, preset) = read_wrdata(path, 3, stop=stop)
-    released = _falling_edge(scale, preset, corner.vdd / 2, falls)
+
+
+def top_run(corner, title, target, span, saved):
+    """The setting, the scale, the preset and the saved vectors of cauvo_top, run until `span` after pd falls."""
+    vctrl, _ = find_setting(corner, target)
+    stop = float(f"{PD_FALLS + span:.6g}")
+    step = 1 / (target * 200)
+    deck = vco_deck(corner, title, vctrl, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"{saved} v(xdut.preset)", top=True,
+                    sources=sequencer_sources())
+    scale, (*values, preset) = read_wrdata(simulate(corner, title, deck), 1 + len(saved.split()), stop=stop)
+    return vctrl, scale, preset, values
+
+
+def bench_oscillation(corner, target):
+    """Frequency, amplitudes and quadrature error of cauvo_top, 30 cycles after the sequencer releases the preset."""
+    settle, measured = 30, 10
+    vctrl, scale, preset, (first, second) = top_run(corner, "oscillation", target,
+                                                    RELEASE_LATEST + (settle + measured + 2) / target, "v(out_i) v(out_q)")
+    start = released(scale, preset, corner.vdd) + settle / target
+    return {"vctrl_v": vctrl, **output_figures(scale, first, second, measured, start),
+            "quadrature_error_deg": quadrature_error(scale, first, second, measured, start)}
+
+
+def bench_supply(corner, target):
+    vctrl, scale, (first, current), start = settled_run(corner, "supply", target, 10, 20, "v(out_i) i(vsupply)")
+    return {"vctrl_v": vctrl, "f_hz": frequency(scale, first, cycles=10, start=start),
+            "current_ua": -1e6 * cycle_mean(scale, first, current, cycles=10, start=start)}
+
+
+def wakeup_figures(scale, preset, first, second, vpre, vcm, vdd, later, settled_cycles=10):
+    """Wake-up figures: the release time, the amplitude error `later` after pd falls, and the preset state.
+
+    The preset state is taken 100 ns before the release, against vpre and vcm at that time and
+    against their means over the settled cycles at the end of the run.
+    """
+    release = released(scale, preset, vdd)
     errors = []
     for values in (first, second):
-        settled = amplitude(scale, values, cycles=10, start=released)
-        early = envelope_at(scale, values, falls + later, start=released)
+        settled = amplitude(scale, values, cycles=settled_cycles, start=release)
+        early = envelope_at(scale, values, PD_FALLS + later, start=release)
         errors.append(100 * abs(early / settled - 1))
-    return {"vctrl_v": vctrl, "release_us": 1e6 * (released - falls), "amplitude_error_pct": max(errors)}
+    before = release - PRESET_LEAD
+    if np.interp(before, scale, preset) < 0.9 * vdd:
+        raise MeasureError(f"the preset is not held {1e9 * PRESET_LEAD:.0f} ns before its release")
+    held_i, held_q, held_vpre, held_vcm = (float(np.interp(before, scale, values)) for values in (first, second, vpre, vcm))
+    running_vpre, running_vcm = (cycle_mean(scale, first, values, cycles=settled_cycles, start=release) for values in (vpre, vcm))
+    return {"release_us": 1e6 * (release - PD_FALLS), "amplitude_error_pct": max(errors),
+            "preset_i_error_mv": 1e3 * (held_i - held_vpre), "preset_q_error_mv": 1e3 * (held_q - held_vcm),
+            "preset_i_vs_running_mv": 1e3 * (held_i - running_vpre), "preset_q_vs_running_mv": 1e3 * (held_q - running_vcm)}
 
 
-def _falling_edge(scale, values, level, after):
-    below = np.flatnonzero((scale > after) & (values < level))
+def bench_wakeup(corner, target):
+    later = 200e-6
+
+    # Run 50 cycles past the 200 us point, and 12 more for the settled cycles
+    vctrl, scale, preset, waves = top_run(corner, "wakeup", target, later + (50 + 12) / target,
+                                          "v(out_i) v(out_q) v(xdut.xvco.vpre) v(xdut.xvco.vcm)")
+    return {"vctrl_v": vctrl, **wakeup_figures(scale, preset, *waves, corner.vdd, later)}
+
+
+def released(scale, preset, vdd):
+    """The first sample after pd falls at which the preset lies below half the supply."""
+    _, preset = checked(scale, preset)
+    below = np.flatnonzero((scale > PD_FALLS) & (preset < vdd / 2))
     if len(below) == 0:
         raise MeasureError("preset was never released")
     return float(scale[below[0]])

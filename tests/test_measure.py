@@ -2,18 +2,34 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from measure import (MeasureError, amplitude, envelope_at, frequency, linear_range, quadrature_error, read_wrdata, thd)
+from measure import (MeasureError, amplitude, cycle_mean, envelope_at, envelope_trend, frequency, fundamental_amplitude,
+                     linear_range, quadrature_error, read_wrdata, rising_crossings, thd)
+from measure.plot import main as plot_main
 from measure.post import linear_range_figures, main as post_main, range_change
+from measure import vcobench
+from measure.vcobench import PD_FALLS, output_figures, released, thd_figures, wakeup_figures
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 12.5e3
 AMPLITUDE = 0.12
 THD_DBC = 20 * math.log10(math.hypot(0.01, 0.005))
 KNEE = math.atanh(math.sqrt(0.1))
+
+# Harmonic and envelope cases, as written by make_cases.py
+TONE_HZ = 100e3
+I_AMPLITUDE, Q_AMPLITUDE = 0.12, 0.10
+I_HARMONICS = [(2, 0.01, 0), (3, 0.005, 30), (5, 0.008, 0), (7, 0.006, 60), (9, 0.005, 0), (10, 0.03, 0)]
+Q_HARMONICS = [(2, 0.03, 90), (4, 0.01, 0), (6, 0.006, 45), (8, 0.004, 0)]
+Q_SKEW_DEG = 1.5
+VG2_RIPPLE = 0.003
+RATIO = 1.03
+DRIFT = 0.06
+ENVELOPE_CYCLES = 20
 
 
 @pytest.fixture(scope="module")
@@ -140,3 +156,405 @@ def test_flat_signal_fails():
     scale = np.linspace(0, 1e-3, 100)
     with pytest.raises(MeasureError):
         frequency(scale, np.full(100, 0.6))
+
+
+# Harmonics above the fourth
+
+@pytest.fixture(scope="module")
+def rich():
+    return read_wrdata(CASES / "harmonics.txt", 3)
+
+
+def _thd_of(harmonics):
+    """THD in dBc of harmonics 2 to 9 of a table of (order, share, phase)."""
+    return 20 * math.log10(math.sqrt(sum(share ** 2 for order, share, _ in harmonics if order <= 9)))
+
+
+def _half_swing_of(harmonics):
+    phase = np.linspace(0, 2 * np.pi, 200001)
+    shape = np.sin(phase) + sum(share * np.sin(order * phase + math.radians(shift)) for order, share, shift in harmonics)
+    return (np.max(shape) - np.min(shape)) / 2
+
+
+def test_thd_counts_harmonics_up_to_the_ninth(rich):
+    scale, (first, second, _) = rich
+    assert thd(scale, first) == pytest.approx(_thd_of(I_HARMONICS), abs=0.02)
+    assert thd(scale, second) == pytest.approx(_thd_of(Q_HARMONICS), abs=0.02)
+
+    # Without the fifth to ninth harmonics the figure is 2 dB lower, and with the tenth 6 dB higher
+    assert _thd_of(I_HARMONICS[:2]) < _thd_of(I_HARMONICS) - 2
+    assert 20 * math.log10(math.sqrt(sum(share ** 2 for _, share, _ in I_HARMONICS))) > _thd_of(I_HARMONICS) + 6
+
+
+def test_frequency_on_ngspice_steps(rich):
+    scale, (first, second, _) = rich
+    assert frequency(scale, first) == pytest.approx(TONE_HZ, rel=1e-4)
+    assert frequency(scale, second, cycles=4) == pytest.approx(TONE_HZ, rel=1e-4)
+
+
+def test_quadrature_error_of_unlike_harmonics(rich):
+    scale, (first, second, _) = rich
+    assert quadrature_error(scale, first, second) == pytest.approx(Q_SKEW_DEG, abs=0.02)
+    assert quadrature_error(scale, second, first) == pytest.approx(Q_SKEW_DEG, abs=0.02)
+    assert quadrature_error(scale, first, 1.2 - second) == pytest.approx(Q_SKEW_DEG, abs=0.02)
+
+
+def test_quadrature_error_is_not_taken_from_crossings(rich):
+    scale, (first, second, _) = rich
+    lag = 360 * TONE_HZ * (rising_crossings(scale, second)[3] - rising_crossings(scale, first)[3]) % 360
+    assert abs(abs(lag - 90) - Q_SKEW_DEG) > 2
+
+
+def test_fundamental_amplitude_of_vg2(rich):
+    scale, (first, second, vg2) = rich
+    assert fundamental_amplitude(scale, first, vg2) == pytest.approx(VG2_RIPPLE, rel=0.01)
+    assert fundamental_amplitude(scale, second, vg2, cycles=5) == pytest.approx(VG2_RIPPLE, rel=0.01)
+    assert fundamental_amplitude(scale, first, second) == pytest.approx(Q_AMPLITUDE, rel=1e-3)
+
+
+def test_thd_figures_pick_the_worse_output_in_both_orders(rich):
+    scale, (first, second, vg2) = rich
+    worse, smaller = _thd_of(Q_HARMONICS), 1e3 * Q_AMPLITUDE * _half_swing_of(Q_HARMONICS)
+    for one, two in ((first, second), (second, first)):
+        figures = thd_figures(scale, one, two, vg2, start=2 / TONE_HZ)
+        assert figures["thd_dbc"] == pytest.approx(worse, abs=0.02)
+        assert figures["amplitude_mv"] == pytest.approx(smaller, rel=2e-3)
+        assert figures["vg2_ripple_mv"] == pytest.approx(1e3 * VG2_RIPPLE, rel=0.01)
+        assert figures["f_hz"] == pytest.approx(TONE_HZ, rel=1e-4)
+    assert figures["amplitude_q_mv"] == pytest.approx(1e3 * I_AMPLITUDE * _half_swing_of(I_HARMONICS), rel=2e-3)
+
+
+def test_output_figures(rich):
+    scale, (first, second, _) = rich
+    figures = output_figures(scale, first, second, cycles=5, start=1 / TONE_HZ)
+    assert figures["amplitude_i_mv"] == pytest.approx(1e3 * I_AMPLITUDE * _half_swing_of(I_HARMONICS), rel=2e-3)
+    assert figures["amplitude_q_mv"] == pytest.approx(1e3 * Q_AMPLITUDE * _half_swing_of(Q_HARMONICS), rel=2e-3)
+    assert figures["amplitude_mv"] == figures["amplitude_q_mv"]
+
+
+def test_cycle_mean(rich):
+    scale, (first, _, vg2) = rich
+    assert cycle_mean(scale, first, vg2) == pytest.approx(0.45, abs=1e-5)
+    assert cycle_mean(scale, first, first, cycles=3) == pytest.approx(0.6, abs=1e-5)
+    assert cycle_mean(scale, first, 2 * vg2 - 1) == pytest.approx(-0.1, abs=2e-5)
+
+
+# Growing, decaying and drifting envelopes
+
+@pytest.fixture(scope="module")
+def envelopes():
+    return read_wrdata(CASES / "envelopes.txt", 3)
+
+
+def _mean_swing(ratio, cycles):
+    """Mean half swing of the given whole cycles of a sine whose amplitude changes by ratio a cycle."""
+    return AMPLITUDE * np.mean([(ratio ** (cycle + 0.25) + ratio ** (cycle + 0.75)) / 2 for cycle in cycles])
+
+
+@pytest.mark.parametrize("column, ratio", [(0, RATIO), (1, 1 / RATIO)])
+def test_amplitude_of_the_last_cycles(envelopes, column, ratio):
+    scale, vectors = envelopes
+    values = vectors[column]
+    last, first = _mean_swing(ratio, range(15, 20)), _mean_swing(ratio, range(0, 5))
+    assert amplitude(scale, values, cycles=5) == pytest.approx(last, rel=2e-3)
+    assert amplitude(scale, values, cycles=5, stop=6.5 / FREQUENCY) == pytest.approx(_mean_swing(ratio, range(1, 6)), rel=2e-3)
+    assert max(last, first) / min(last, first) > 1.4
+
+
+def test_amplitude_is_taken_cycle_by_cycle(envelopes):
+    scale, (_, _, drifting) = envelopes
+    step = DRIFT / ENVELOPE_CYCLES
+    assert amplitude(scale, drifting) == pytest.approx(AMPLITUDE - step / 4, rel=1e-3)
+    whole = (np.max(drifting) - np.min(drifting)) / 2
+    assert whole > 1.2 * AMPLITUDE
+
+
+def test_envelope_at_a_growing_tone(envelopes):
+    scale, (growing, _, _) = envelopes
+    early, late = envelope_at(scale, growing, 2.5 / FREQUENCY), envelope_at(scale, growing, 17.5 / FREQUENCY)
+    assert late / early == pytest.approx(RATIO ** 15, rel=2e-3)
+
+
+# Sustained-oscillation rule
+
+def test_envelope_trend_of_steady_ratios():
+    cases = [(1.001, "growing"), (0.999, "decaying"), (1.0003, "settled"), (0.9997, "settled"), (0.99, "decaying"),
+             (1.007 ** 0.1, "growing"), (0.993 ** 0.1, "decaying"), (1.004 ** 0.1, "settled"), (0.996 ** 0.1, "settled")]
+    for ratio, state in cases:
+        found, change = envelope_trend(0.1 * ratio ** np.arange(40))
+        assert found == state
+        assert change == pytest.approx(100 * (ratio ** 10 - 1), abs=1e-9)
+
+
+def test_envelope_trend_of_a_slow_settling_ring():
+    cycles = np.arange(320)
+    ring = 0.097 + 0.025 * np.exp(-cycles / 30)
+    assert envelope_trend(ring[:40])[0] == "decaying"
+    assert envelope_trend(ring[:80])[0] == "decaying"
+    state, change = envelope_trend(ring[:160])
+    assert state == "settled"
+    assert -0.5 < change < 0
+
+
+def test_envelope_trend_of_a_ring_that_still_falls():
+    falling = 0.1 * (0.987 ** (1 / 5)) ** np.arange(80)
+    state, change = envelope_trend(falling)
+    assert state == "decaying"
+    assert change == pytest.approx(100 * (0.987 ** 2 - 1), abs=1e-9)
+
+
+def test_envelope_trend_looks_at_the_last_cycles():
+    rise, fall = 0.1 * 1.01 ** np.arange(30), 0.1 * 0.99 ** np.arange(30)
+    assert envelope_trend(np.concatenate([rise, np.full(20, rise[-1])]))[0] == "settled"
+    assert envelope_trend(np.concatenate([fall, np.full(20, fall[-1])]))[0] == "settled"
+    assert envelope_trend(np.concatenate([np.full(20, 0.1), rise]))[0] == "growing"
+    assert envelope_trend(np.concatenate([np.full(20, 0.1), fall]))[0] == "decaying"
+
+
+@pytest.mark.parametrize("swings", [np.full(14, 0.1), np.r_[np.full(19, 0.1), np.nan], np.r_[np.full(19, 0.1), np.inf],
+                                    np.r_[np.full(19, 0.1), 0.0], np.full((20, 2), 0.1)])
+def test_envelope_trend_refuses_bad_input(swings):
+    with pytest.raises(MeasureError):
+        envelope_trend(swings)
+
+
+# Wake-up figures
+
+WAKE_HZ = 100e3
+RELEASE_AT = PD_FALLS + 30e-6
+VDD = 1.8
+
+
+def _wakeup(i_early, q_early):
+    """A settled preset state and a ring whose amplitude is off by the given ratios until 18.25 cycles after the release."""
+    times = np.concatenate([np.arange(0, RELEASE_AT, 50e-9), [RELEASE_AT], RELEASE_AT + np.arange(1, 16200) * 50e-9 * 1.003])
+    after = times >= RELEASE_AT
+    cycles = (times - RELEASE_AT) * WAKE_HZ
+    preset = np.where(after, 0.0, VDD)
+    vcm = np.where(after, 0.903, 0.900)
+    vpre = np.where(after, 1.024, 1.020)
+    early = cycles < 18.25
+    ring_i = 0.2 * np.where(early, i_early, 1.0) * np.cos(2 * np.pi * cycles)
+    ring_q = 0.2 * np.where(early, q_early, 1.0) * np.sin(2 * np.pi * cycles)
+    settling = 0.05 * np.exp(-times / 2e-6)
+    first = np.where(after, 0.903 + ring_i, 1.022 + settling)
+    second = np.where(after, 0.903 + ring_q, 0.897 - settling)
+    return times, preset, first, second, vpre, vcm
+
+
+def test_wakeup_figures():
+    figures = wakeup_figures(*_wakeup(1.06, 0.98), VDD, 200e-6)
+    assert figures["release_us"] == pytest.approx(30, abs=0.01)
+    assert figures["amplitude_error_pct"] == pytest.approx(6, abs=0.05)
+    assert figures["preset_i_error_mv"] == pytest.approx(2, abs=1e-6)
+    assert figures["preset_q_error_mv"] == pytest.approx(-3, abs=1e-6)
+    assert figures["preset_i_vs_running_mv"] == pytest.approx(-2, abs=1e-3)
+    assert figures["preset_q_vs_running_mv"] == pytest.approx(-6, abs=1e-3)
+
+
+def test_wakeup_error_is_the_worse_output_in_both_orders():
+    for i_early, q_early in ((1.06, 0.98), (0.98, 1.06), (0.94, 1.02)):
+        assert wakeup_figures(*_wakeup(i_early, q_early), VDD, 200e-6)["amplitude_error_pct"] == pytest.approx(6, abs=0.05)
+
+
+def test_wakeup_without_a_release_fails():
+    times, preset, first, second, vpre, vcm = _wakeup(1.0, 1.0)
+    with pytest.raises(MeasureError, match="never released"):
+        released(times, np.full_like(preset, VDD), VDD)
+    with pytest.raises(MeasureError):
+        wakeup_figures(times, np.zeros_like(preset), first, second, vpre, vcm, VDD, 200e-6)
+
+
+# Waveform files that must be refused
+
+def test_last_line_cut_before_its_exponent_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cut short"):
+        read_wrdata(CASES / "sine_cut_exponent.txt", 3)
+
+    # The same lines, ended, would be read with a last value ten times too large
+    ended = tmp_path / "ended.txt"
+    ended.write_text((CASES / "sine_cut_exponent.txt").read_text() + "\n")
+    _, (_, _, vg2) = read_wrdata(ended, 3)
+    assert vg2[-1] > 4
+
+
+@pytest.mark.parametrize("fault, message", [("nan", "not finite"), ("inf", "not finite"), ("-inf", "not finite"),
+                                            ("back", "increasing"), ("repeat", "increasing"), ("scale", "share one scale")])
+def test_bad_file_fails(tmp_path, fault, message):
+    lines = (CASES / "harmonics.txt").read_text().splitlines()
+    words = lines[600].split()
+    if fault in ("nan", "inf", "-inf"):
+        words[3] = fault
+    elif fault == "back":
+        words[0] = words[2] = words[4] = lines[598].split()[0]
+    elif fault == "repeat":
+        words[0] = words[2] = words[4] = lines[599].split()[0]
+    else:
+        words[2] = "1.0e-9"
+    lines[600] = " ".join(words)
+    broken = tmp_path / "broken.txt"
+    broken.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(broken, 3)
+
+
+def test_inferred_vector_count(rich):
+    scale, vectors = read_wrdata(CASES / "harmonics.txt")
+    assert len(vectors) == 3
+    assert np.array_equal(scale, rich[0])
+
+
+def _spoiled(scale, values, fault):
+    scale, values = scale.copy(), values.copy()
+    if fault == "nan":
+        values[500] = np.nan
+    elif fault == "inf":
+        values[500] = np.inf
+    elif fault == "scale_nan":
+        scale[500] = np.nan
+    elif fault == "back":
+        scale[500] = scale[498]
+    elif fault == "repeat":
+        scale[500] = scale[499]
+    else:
+        values = values[:-1]
+    return scale, values
+
+
+MEASURES = {
+    "frequency": lambda scale, one, two: frequency(scale, one),
+    "amplitude": lambda scale, one, two: amplitude(scale, one),
+    "thd": lambda scale, one, two: thd(scale, one),
+    "envelope_at": lambda scale, one, two: envelope_at(scale, one, 5e-5),
+    "rising_crossings": lambda scale, one, two: rising_crossings(scale, one),
+    "quadrature_first": lambda scale, one, two: quadrature_error(scale, one, two),
+    "quadrature_second": lambda scale, one, two: quadrature_error(scale, two, one),
+    "fundamental_amplitude": lambda scale, one, two: fundamental_amplitude(scale, two, one),
+    "cycle_mean": lambda scale, one, two: cycle_mean(scale, two, one),
+    "linear_range": lambda scale, one, two: linear_range(scale - scale[len(scale) // 2], one),
+}
+
+
+@pytest.mark.parametrize("fault", ["nan", "inf", "scale_nan", "back", "repeat", "short"])
+@pytest.mark.parametrize("name", sorted(MEASURES))
+def test_measures_refuse_bad_vectors(rich, name, fault):
+    scale, (first, second, _) = rich
+    spoiled_scale, spoiled = _spoiled(scale, first, fault)
+    if name == "linear_range" and fault in ("back", "repeat"):
+        spoiled_scale[500] = spoiled_scale[501]
+    with pytest.raises(MeasureError):
+        MEASURES[name](spoiled_scale, spoiled, second if fault != "short" else second[:-1])
+
+
+def test_measures_accept_the_unspoiled_vectors(rich):
+    scale, (first, second, _) = rich
+    for name, measure in MEASURES.items():
+        if name != "linear_range":
+            measure(scale, first, second)
+
+
+def test_plot_takes_the_outputs_from_a_longer_file(tmp_path):
+    target = tmp_path / "outputs.png"
+    assert plot_main([str(CASES / "harmonics.txt"), str(target)]) == 0
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert plot_main([str(CASES / "sine_cut_exponent.txt"), str(tmp_path / "cut.png")]) == 1
+    assert not (tmp_path / "cut.png").exists()
+
+
+# Tuning-end runs on a stand-in for ngspice
+
+RING_HZ = 566.0
+
+
+@pytest.fixture
+def ring(tmp_path, monkeypatch):
+    """Make bench_tune run on a synthetic ring whose amplitude in each cycle is envelope(cycle)."""
+    runs = []
+
+    def use(envelope):
+        def transient(corner, title, vctrl, cycles, expected, saved=None):
+            stop = float(f"{vcobench.RELEASE + cycles / expected:.6g}")
+            times = np.linspace(0, stop, int(cycles * RING_HZ / expected * 100) + 101)
+            phase = np.maximum(times - vcobench.RELEASE, 0) * RING_HZ
+            values = 0.6 + envelope(phase) * np.sin(2 * np.pi * phase)
+            path = tmp_path / f"{title}.txt"
+            np.savetxt(path, np.column_stack([times, values, times, values]), fmt=" %.10e ")
+            runs.append(cycles)
+            return path, stop
+
+        monkeypatch.setattr(vcobench, "transient", transient)
+        return runs
+
+    return use
+
+
+def _tune(capsys):
+    corner = SimpleNamespace(name="tt", vdd=1.8)
+    try:
+        vcobench.bench_tune(corner, "low")
+        error = None
+    except MeasureError as caught:
+        error = str(caught)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return {key: float(value) for key, value in printed.items()}, error
+
+
+def test_tune_waits_for_a_slow_ring_to_settle(ring, capsys):
+    runs = ring(lambda cycle: 0.097 + 0.025 * np.exp(-cycle / 30))
+    figures, error = _tune(capsys)
+    assert error is None
+    assert runs == [42, 82, 162]
+    assert figures["f_hz"] == pytest.approx(RING_HZ, rel=1e-3)
+    assert figures["amplitude_last_mv"] == pytest.approx(97, abs=0.2)
+    assert abs(figures["envelope_change_pct"]) < 0.5
+    assert figures["cycles_run"] >= 160
+
+
+def test_tune_fails_a_ring_that_still_falls(ring, capsys):
+    runs = ring(lambda cycle: 0.1 * (0.987 ** 0.2) ** cycle)
+    figures, error = _tune(capsys)
+    assert "not sustained" in error
+    assert runs[-1] == 322
+    assert 316 <= figures["cycles_run"] <= 322
+    assert figures["envelope_change_pct"] == pytest.approx(100 * (0.987 ** 2 - 1), abs=0.05)
+    assert "f_hz" not in figures
+
+
+def test_tune_fails_a_dying_ring_early(ring, capsys):
+    runs = ring(lambda cycle: 0.12 * 0.99 ** cycle)
+    figures, error = _tune(capsys)
+    assert "not sustained" in error
+    assert runs == [42, 82, 162]
+    assert figures["amplitude_last_mv"] < 25
+    assert "f_hz" not in figures
+
+
+def test_tune_fails_a_ring_that_stops(ring, capsys):
+    ring(lambda cycle: np.where(cycle < 20, 0.12, 0.0))
+    figures, error = _tune(capsys)
+    assert "not sustained" in error and "stops after" in error
+    assert figures == {}
+
+
+def test_tune_fails_a_ring_that_stops_in_a_longer_run(ring, capsys):
+    runs = ring(lambda cycle: np.where(cycle < 60, 0.12 * 0.995 ** cycle, 0.0))
+    figures, error = _tune(capsys)
+    assert "stops after 58 cycles" in error
+    assert runs == [42, 82]
+    assert figures == {}
+
+
+def test_tune_fails_a_growing_ring_as_not_settled(ring, capsys):
+    ring(lambda cycle: 0.05 * 1.001 ** cycle)
+    figures, error = _tune(capsys)
+    assert "not settled" in error
+    assert figures["envelope_change_pct"] == pytest.approx(100 * (1.001 ** 10 - 1), abs=0.02)
+    assert "f_hz" not in figures
+
+
+def test_tune_fails_a_small_settled_ring(ring, capsys):
+    ring(lambda cycle: np.full_like(cycle, 0.02))
+    figures, error = _tune(capsys)
+    assert "not sustained" in error
+    assert figures["amplitude_last_mv"] == pytest.approx(20, abs=0.1)
+    assert figures["cycles_run"] > 40
