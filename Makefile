@@ -10,7 +10,7 @@ CONFIG := signoff/cauvo.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl venv vco check test signoff pending headroom review layout clean
+.PHONY: all build netlists rtl venv vco check test signoff pending headroom review crossings thd-mismatch layout clean
 
 all: build
 
@@ -71,18 +71,33 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Design review runs, recorded in doc/design_review.rst
+# Design review runs outside CI, recorded in doc/records.md
+REVIEW := bench/review.toml
+CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := mirror_loop bias_startup tune_clamp power_down tune_high thd_100k
+
 headroom: build
 	for corner in ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) headroom --corner $$corner --out build/signoff/headroom-$$corner || exit 1; \
+	  signoff sim $(REVIEW) headroom --corner $$corner --out build/review/headroom-$$corner || exit 1; \
 	done
 
 review: build
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) oscillation --corner $$corner --out build/signoff/review-osc-$$corner || exit 1; \
-	  signoff sim $(CONFIG) linear_range --corner $$corner --out build/signoff/review-lr-$$corner || exit 1; \
-	  signoff sim $(CONFIG) mirror_step --corner $$corner --out build/signoff/review-step-$$corner || exit 1; \
+	  for bench in oscillation linear_range mirror_step loop_balance; do \
+	    signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 --out build/review/$$bench-$$corner || exit 1; \
+	  done; \
 	done
+	signoff sim $(REVIEW) wakeup_1m --corner tt --samples 0 --out build/review/wakeup_1m-tt
+
+crossings: build
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 --out build/review/$$bench-$$corner; \
+	  done; \
+	done
+
+thd-mismatch: build
+	signoff sim $(CONFIG) thd_100k --corner tt --samples 8 --out build/review/thd_100k-mismatch
 
 clean:
 	rm -rf build

@@ -37,6 +37,7 @@ meas tran least_high min v(least) from=23u to=32u
 meas tran amplitude_high pp v(out_i) from=23u to=32u
 let vds_margin_high_mv = 1e3*least_high
 let swing_high_mv = 500*amplitude_high
+print vds_margin_high_mv swing_high_mv
 
 * Run the low end for about 30 cycles and read the last 10
 alter vcontrol dc=0
@@ -45,6 +46,6 @@ meas tran least_low min v(least) from=33m to=50m
 meas tran amplitude_low pp v(out_i) from=33m to=50m
 let vds_margin_low_mv = 1e3*least_low
 let swing_low_mv = 500*amplitude_low
-print vds_margin_high_mv swing_high_mv vds_margin_low_mv swing_low_mv
+print vds_margin_low_mv swing_low_mv
 .endc
 .end

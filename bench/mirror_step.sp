@@ -12,9 +12,10 @@ Vcm vcm 0 0.6
 Vrefm vrefm 0 0.4
 Vsrc srep 0 0.2
 Ig1 vdda vg1 0.4375u
-XG1 vg1 vg1 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XG1 vg1 vg1 srep 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 Ig2 vdda vg2 21.875p
-XG2 vg2 vg2 srep 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XG2 vg2 vg2 srep 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Vc vg2c vg2 0.2
 
 * Input current of 0.35 uA through a tail and an input device, as in the OTA
 Iref ref 0 50n
@@ -33,7 +34,7 @@ XIN d1 vcm tail vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8 ad=5.8 as=7.25 pd
 Istep d1 0 pwl(0 0 1u 0 1.001u -35n)
 
 * Mirror with its loop closed, output into a unity-mirror diode
-XMIR d1 out vg1 vg2 vrefm vbp s s vdda 0 cauvo_exp_mirror
+XMIR d1 out vg1 vg2 vg2c vrefm vbp s s vdda 0 cauvo_exp_mirror
 XU out out vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
