@@ -211,7 +211,7 @@ def bench_tune(corner, end):
         say(f"{corner.name}: {len(swings)} cycles, {1e3 * recent:.1f} mV over the last five, {change:+.2f}% over ten cycles, {state}")
         if state == "settled" or wanted >= MOST_CYCLES or (state == "decaying" and recent < FLOOR):
             break
-        wanted, rate, measured = 2 * wanted, frequency(scale, first, start=RELEASE), True
+        wanted, rate, measured = 2 * wanted, _late_frequency(scale, first), True
     else:
         raise MeasureError(f"no judgement of the envelope in {TUNE_RUNS} runs, {len(swings)} whole cycles in the last")
 
@@ -225,7 +225,20 @@ def bench_tune(corner, end):
         raise MeasureError(f"the oscillation is not sustained: {trend}")
     if state == "growing":
         raise MeasureError(f"the oscillation is not settled: {trend}")
-    print(f"f_hz = {frequency(scale, first, cycles=len(swings) // 2):.6g}")
+    print(f"f_hz = {_late_frequency(scale, first):.6g}")
+
+
+def _late_frequency(scale, values):
+    """Frequency over the second half of the whole cycles after the preset.
+
+    The preset can start the ring several times larger than it settles, and crossings judged on
+    the whole record would then miss the small late cycles.
+    """
+    keep = scale >= RELEASE
+    crossings = rising_crossings(scale[keep], values[keep], hysteresis=0.05)
+    if len(crossings) < 6:
+        raise MeasureError(f"{max(len(crossings) - 1, 0)} whole cycles after the preset, at least 5 are needed")
+    return frequency(scale, values, start=crossings[len(crossings) // 2])
 
 
 def _swings(scale, values, start):

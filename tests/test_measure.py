@@ -510,6 +510,14 @@ def test_tune_waits_for_a_slow_ring_to_settle(ring, capsys):
     assert figures["cycles_run"] >= 160
 
 
+def test_tune_reads_the_frequency_of_a_ring_that_starts_large(ring, capsys):
+    ring(lambda cycle: 0.07 + 0.3 * np.exp(-cycle / 3))
+    figures, error = _tune(capsys)
+    assert error is None
+    assert figures["f_hz"] == pytest.approx(RING_HZ, rel=1e-3)
+    assert figures["amplitude_last_mv"] == pytest.approx(70, abs=0.2)
+
+
 def test_tune_fails_a_ring_that_still_falls(ring, capsys):
     runs = ring(lambda cycle: 0.1 * (0.987 ** 0.2) ** cycle)
     figures, error = _tune(capsys)

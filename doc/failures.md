@@ -89,6 +89,46 @@ restarting (52.5% error). The sequencer alone, run with 0.2 ns steps, releases t
 truncation error tolerance, 10 ns and 50 ns steps let the state of the rising-edge flops slip at
 the falling edge. The wake-up run now sets trtol=1, and the error at ff_hot is 3.0%.
 
+## Second cut: cascoded mirrors and a designed loss
+
+These attempts were made on the second cut, with the loop balance and transient runs at tt unless
+an entry says otherwise. The figures come from the schematic, and from the extracted core where an
+entry says so.
+
+**Unity mirror lag.** The PMOS unity mirror was first lengthened to L = 2 W = 8 to halve its
+output conductance. Its diode pole scales with K as the oscillation frequency does, so its lag is
+the same share of a cycle at every setting (about 1.6 degrees). That acts as a negative
+conductance of 2.6% of gm that Rz cannot cancel, and the amplitude rose to 270 to 360 mV. The
+mirror is back at L = 1 W = 4, and the M2 cascodes alone bring the output conductance to 0.7%.
+
+**Rz against the faster mirror.** With the short mirror units gmo lags about 1.5 degrees at
+1 MHz, and the old Rz of 24 kohm over-compensated it: the net conductance at the top was +10% of
+gm, and the oscillation died at the top and at 100 kHz. Rz was cut to 7.4 kohm on the schematic.
+The extracted core lags more (about 17 fF couple D1 to S past the Cc zero), and with 7.4 kohm the
+amplitude at the 1 MHz setting reached 353 mV and THD -27.5 dBc. Rz is now 17 kohm.
+
+**Mirror compensation with the real bias.** Cc of 0.14 pF with a 10 kohm zero gave at least 57
+degrees with bench references, but 50 degrees at Iss/20 and the least K once vg1 and vg2 came from
+cauvo_bias and cauvo_tune. Cc is now 0.3 pF with 20 kohm, 59 degrees at that point and a 38 MHz
+loop at Iss/2 and K = 1, short of the 40 MHz aimed for.
+
+**Ratio of gmp to the loss.** gmp and the loss share one pair of mirrors, so only their tail
+counts and resistors set the net. Seven gmp tail units gave 190 mV at 150 kHz, because the lag of
+gmo adds 2 to 3% of gm of negative conductance. Five units left the low clamp at ss_cold lossy
+(+0.8% of gm), and the oscillation decayed there from 31 to 18 mV. Six units with Rz of 17 kohm
+keep the net between -1% and -7% of gm at every corner and setting on the extracted core.
+
+**Mirror gain at K = 1.** The short units show drain-induced barrier lowering. M1 sits at about
+0.29 V of Vds, at the mirror input, and M2 at 0.15 V behind its cascode, so K at the upper clamp
+is about 0.9 and Gm0 fell from 15.2 to 13.8 uS. The top of the range still reaches 1.17 MHz at
+ss_cold.
+
+**Linear range testbench on the real bias.** With the outputs held at vcm itself, the output
+currents of five transconductors flowed into the reference string and bent every curve, and the
+ranges read 42 to 51 mV. The outputs and inputs now sit on a buffered copy of vcm. The search for
+a decade of gm first diverged, because both secant points lay in the flat upper clamp. It now
+starts from a sweep of one tuning block.
+
 ## Bias, tuning and power gating
 
 **Tune headroom.** Followers built from the standard PMOS needed about 1 V of Vsg, which pushed the
