@@ -1,6 +1,6 @@
 Cauvo bias start-up
 
-.subckt startup_load vdda vbp vbpl vg1o vg2 vg2p vrefm vcm i q tail vss
+.subckt startup_load vdda vbp vbpl vg1o vg2 vg2c vrefm vcm i q tail vss
 * OTA tails, 170 reference units as fingers of the unit width
 xt1 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=68 L=2 nf=34 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 xt2 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=68 L=2 nf=34 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
@@ -11,18 +11,24 @@ xt5 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=68 L=2 nf=34 ad='int((nf+1)/2)*
 * gmp tails, 14 low units
 xtl vss vbpl vdda vdda sky130_fd_pr__pfet_01v8 W=28 L=2 nf=14 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 
-* M1 gates of six mirrors and M2 gates of four, 8 units each, sources at 0.2 V
+* M1, M2 and cascode gates of the 36 units each, in four groups of 8 and one of 4
 vs02 s02 vss 0.2
-xm1a s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm1b s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm1c s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm1d s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm2a s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm2b s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm2c s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm2d s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=32 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm1e s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xm2e s02 vg2p s02 vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+vs035 s035 vss 0.35
+xm1a s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm1b s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm1c s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm1d s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm1e s02 vg1o s02 vss sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm2a s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm2b s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm2c s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm2d s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xm2e s02 vg2 s02 vss sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xmca s035 vg2c s035 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xmcb s035 vg2c s035 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xmcc s035 vg2c s035 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xmcd s035 vg2c s035 vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xmce s035 vg2c s035 vss sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 
 * Amplifier inputs on vrefm and OTA inputs on vcm
 xar vdda vrefm vdda vdda sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=6 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
@@ -35,12 +41,12 @@ xcq q vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 
 * Gated bias with its loads, preset held as in the wake state
 .subckt startup_copy vdd sleep preset tail vss
-xp sleep preset i q vcm vpre vdda vdd vss cauvo_power
+xp sleep preset i q vcm vpre vbp vdda vdd vss cauvo_power
 xb vbp vbpl vrefm vcm vpre vg1o vdda vss cauvo_bias
-xt vctrl vg1o vg2 vg2p vbp vdda vss cauvo_tune
+xt vctrl vg1o vg2 vg2c vbp vdda vss cauvo_tune
 rctl vdd vctrl 100k
 cctl vctrl vss 1p
-xl vdda vbp vbpl vg1o vg2 vg2p vrefm vcm i q tail vss startup_load
+xl vdda vbp vbpl vg1o vg2 vg2c vrefm vcm i q tail vss startup_load
 .ends
 
 * Copy a: sleep falls at 10 us

@@ -119,7 +119,7 @@ def tuning_curve(corner):
              "vsupply vdd 0 {vdd}",
              "vcontrol vctrl 0 0",
              "xbias vbp vbpl vrefm vcm vpre vg1o vdd 0 cauvo_bias",
-             "xtune vctrl vg1o vg2 vg2p vbp vdd 0 cauvo_tune",
+             "xtune vctrl vg1o vg2 vg2c vbp vdd 0 cauvo_tune",
              "", ".control", "set num_threads=1", f"dc vcontrol 0 {corner.vdd:.4f} 0.01",
              "wrdata tuning.txt v(vg2)-v(vg1o)", ".endc", ".end", ""]
     path = simulate(corner, "tuning", "\n".join(lines))

@@ -31,12 +31,46 @@ BUNIT = {"w": 10, "l": 2}
 # Long NMOS sink, low DIBL
 NUNIT = {"w": 16, "l": 8, "nf": 2}
 
-# Tune followers and output diodes, lvt with body at source
+# Buffer input devices, lvt with body at source
 FMODEL = "pfet_01v8_lvt"
 FUNIT = {"w": 20, "l": 2, "nf": 2}
 
-# Lower clamp follower and its replica
-CUNIT = {"w": 8, "l": 2}
+# Mirror unit of the OTAs, matched in the density-ratio stages
+MUNIT = {"w": 12, "l": 0.5, "nf": 2}
+
+# Small PMOS source, a quarter of the reference unit
+SUNIT = {"w": 2, "l": 8}
+
+# Small NMOS sink, a quarter of the sink unit
+NSMALL = {"w": 4, "l": 8}
+
+# Stage ratios, 4 x 14 and 4 x 11. The second stage has its source near 0.1 V, where the
+# slope factor is larger, so its 44 acts as about 54 at the mirror's source and N is near 3000.
+RATIO_A = 4
+RATIO_W = {1: 14, 2: 11}
+
+# Stage shunt and follower
+SHUNT = {"w": 0.42, "l": 8}
+FOLLOW = {"w": 2, "l": 1}
+
+# vg2 buffer. The 36 M2 gates load vg2 with about 1 pF, so the output stage needs about
+# 4 uA to keep 45 degrees of margin with 14 dB of loop gain left at 1 MHz.
+LUNIT = {"w": 8, "l": 1}
+INPUT_UNITS = 2
+OUT_UNITS = 8
+RZ_L = 25
+CC_W = 15
+
+# vg2c buffer and its step
+JUNIT = {"w": 10, "l": 1, "nf": 2}
+QUNIT = {"w": 8, "l": 1}
+CASC_UNITS = 4
+RY_L = 60
+CY_W = 16
+RC_L = 150
+
+# Preset follower output source
+HOLD_UNITS = 24
 
 # Every ratioed resistor has this width, about 670 ohm/um
 RW = 0.5
@@ -148,8 +182,8 @@ def bias():
 
     # Reference string, PTAT steps on a share of one Vgs
     cell.mos("pfet_01v8", "MPS", "vpre", "vbp", "vdd", "vdd", **PUNIT, count=2, note="2 units, 1 uA")
-    cell.res("RA", "vpre", "vcm", w=RW, l=99, count=3, note="3 x 99 um, A0 of 200 mV at tt, near the settled amplitude")
-    cell.res("RC", "vcm", "vrefm", w=RW, l=106, count=3, note="3 x 106 um, vcm 0.58 V at ss_cold")
+    cell.res("RA", "vpre", "vcm", w=RW, l=60, count=3, note="3 x 60 um, A0 of 120 mV at tt")
+    cell.res("RC", "vcm", "vrefm", w=RW, l=119, count=3, note="3 x 119 um, vcm 0.605 V at ss_cold, room for the cascodes")
     cell.res("RM", "vrefm", "vd", w=RW, l=170, note="with RN, takes 0.55 of the MD Vgs")
     cell.res("RN", "vrefm", "vss", w=RW, l=113, count=3, note="3 x 113 um, vrefm 0.40 V")
     cell.mos("pfet_01v8", "MPD", "vd", "vbp", "vdd", "vdd", **PUNIT, count=2,
@@ -160,7 +194,7 @@ def bias():
     # Replica of one M1 unit, source at 0.2 V
     cell.mos("pfet_01v8", "MPR", "vg1o", "vbp", "vdd", "vdd", **PUNIT,
              note="one unit, near the 0.44 uA of an M1 unit")
-    cell.mos("nfet_01v8", "MR", "vg1o", "vg1o", "sr", "vss", w=24, l=1, nf=4, note="M1 unit")
+    cell.mos("nfet_01v8", "MR", "vg1o", "vg1o", "sr", "vss", **MUNIT, note="M1 unit")
     cell.res("RS", "sr", "vss", w=RW, l=150, count=4, note="4 x 150 um, 0.2 V at 0.5 uA")
 
     # Decoupling and wire loads
@@ -171,66 +205,126 @@ def bias():
 
 
 def tune():
-    cell = Cell("cauvo_tune", [("vctrl", "in"), ("vg1o", "in"), ("vg2", "out"), ("vg2p", "out"),
+    cell = Cell("cauvo_tune", [("vctrl", "in"), ("vg1o", "in"), ("vg2", "out"), ("vg2c", "out"),
                                ("vbp", "in"), ("vdd", "inout"), ("vss", "inout")])
 
-    # Sink reference, its source at the Vds of MPZ
-    cell.mos("pfet_01v8", "MPI", "zr", "vbp", "vdd", "vdd", **PUNIT, note="reference unit")
-    cell.mos(FMODEL, "MFI", "ng", "vg1o", "zr", "zr", **FUNIT, note="copy of MFH so MPI matches MPZ")
+    # Sink reference
+    cell.mos("pfet_01v8", "MPI", "ng", "vbp", "vdd", "vdd", **PUNIT, note="reference unit")
     cell.mos("nfet_01v8", "MNI", "ng", "ng", "vss", "vss", **NUNIT, note="sink unit")
 
-    # Follower node z, min of vctrl and vg1o
-    cell.mos("pfet_01v8", "MPZ", "z", "vbp", "vdd", "vdd", **PUNIT, count=3,
-             note="I for the followers, 2I for MDA")
-    cell.mos(FMODEL, "MFA", "vss", "vctrl", "z", "z", **FUNIT, note="follower, body at source for unity slope")
-    cell.mos(FMODEL, "MFH", "fh", "vg1o", "z", "z", **FUNIT, note="upper clamp, same unit as MFA and MDA")
-    cell.mos("nfet_01v8", "MNH", "fh", "fh", "vss", "vss", w=0.5, l=4,
-             note="holds the MFH drain near vg1o, so its Vds matches MDA")
+    # Two density-ratio stages, vg1o down to vlo
+    gate = "vg1o"
+    for stage in (1, 2):
+        out = "vlo" if stage == 2 else f"g{stage}"
+        s, xa, xb = f"s{stage}", f"xa{stage}", f"xb{stage}"
+        cell.mos("pfet_01v8", f"MPA{stage}", xa, "vbp", "vdd", "vdd", **SUNIT, count=RATIO_A,
+                 note=f"{RATIO_A} small units into MA{stage}")
+        cell.mos("pfet_01v8", f"MPB{stage}", xb, "vbp", "vdd", "vdd", **SUNIT, note="one small unit into MB")
+        cell.mos("nfet_01v8", f"MA{stage}", xa, gate, s, "vss", **MUNIT, note="one M1 unit")
+        cell.mos("nfet_01v8", f"MB{stage}", xb, out, s, "vss", **MUNIT, count=RATIO_W[stage],
+                 note=f"{RATIO_W[stage]} units at a density {RATIO_A * RATIO_W[stage]} times lower")
+        cell.mos("nfet_01v8", f"MS{stage}", s, xa, "vss", "vss", **SHUNT,
+                 note="sinks the stage current, so MA carries exactly its source")
+        cell.mos("nfet_01v8_lvt", f"MF{stage}", "vdd", xb, out, "vss", **FOLLOW,
+                 note="drives the MB gate from its drain, lvt for drain room")
+        cell.mos("nfet_01v8", f"MK{stage}", out, "ng", "vss", "vss", **NSMALL, note="follower sink")
+        cell.mim(f"CA{stage}", xa, "vss", w=10, l=10, note="0.2 pF, loop compensation")
+        cell.mim(f"CB{stage}", xb, "vss", w=10, l=10, note="0.2 pF, loop compensation")
+        gate = out
 
-    # Output diode removes the follower shift
-    cell.mos(FMODEL, "MDA", "vg2", "vg2", "z", "z", **FUNIT, count=2, note="2 units at 2I")
-    cell.mos("nfet_01v8", "MKD", "vg2", "ng", "vss", "vss", **NUNIT, note="sink unit")
-    cell.res("RP", "vg2", "vg2p", w=RW, l=75, note="75 um, vg2 - vg2p of 25 mV at tt; trim here")
-    cell.mos("nfet_01v8", "MKP", "vg2p", "ng", "vss", "vss", **NUNIT, note="sink unit")
+    # Buffer input pair, the + side is the lesser of vg1o and max(vctrl, vlo)
+    cell.mos("pfet_01v8", "MPT", "t", "vbp", "vdd", "vdd", **PUNIT, count=2 * INPUT_UNITS,
+             note=f"tail, {2 * INPUT_UNITS} units")
+    cell.mos(FMODEL, "MIV", "m", "vctrl", "t", "t", **FUNIT, count=INPUT_UNITS, note="control input")
+    cell.mos(FMODEL, "MIL", "y", "vlo", "m", "t", **FUNIT, count=INPUT_UNITS,
+             note="lower clamp, below MIV so that MIV alone sets the current in mid range")
+    cell.mos(FMODEL, "MIH", "y", "vg1o", "t", "t", **FUNIT, count=INPUT_UNITS, note="upper clamp")
+    cell.mos(FMODEL, "MIN", "yd", "vg2", "t", "t", **FUNIT, count=INPUT_UNITS, note="feedback input")
+    cell.mos("nfet_01v8", "MLD", "yd", "yd", "vss", "vss", **LUNIT, count=INPUT_UNITS, note="mirror load")
+    cell.mos("nfet_01v8", "MLY", "y", "yd", "vss", "vss", **LUNIT, count=INPUT_UNITS, note="mirror load")
 
-    # Lower clamp, sources 2I into vg2 once MDA lets go
-    cell.mos("nfet_01v8", "MNC", "vdd", "gl", "vg2", "vss", **CUNIT, note="clamp follower")
+    # Output stage, vg2 at low impedance
+    cell.mos("pfet_01v8", "MPO", "vg2", "vbp", "vdd", "vdd", **PUNIT, count=OUT_UNITS,
+             note=f"{OUT_UNITS} units, with the RC current they set the MNO density")
+    cell.mos("nfet_01v8", "MNO", "vg2", "y", "vss", "vss", **LUNIT, count=OUT_UNITS + 1,
+             note="same density as MLD, so the pair has no built-in offset")
+    cell.res("RZ", "y", "cz", w=RW, l=RZ_L, note="nulling resistor")
+    cell.mim("CC", "cz", "vg2", w=CC_W, l=CC_W, note="Miller compensation")
 
-    # Clamp level, vg1o less the PTAT step
-    cell.mos("pfet_01v8", "MPH", "h", "vbp", "vdd", "vdd", **PUNIT, count=2, note="I for MFR, I for RL")
-    cell.mos(FMODEL, "MFR", "fr", "vg1o", "h", "h", **FUNIT, note="replica of MFH")
-    cell.mos("nfet_01v8", "MNF", "fr", "fr", "vss", "vss", w=0.5, l=4, note="as MNH")
-    cell.res("RL", "h", "lo", w=RW, l=188, count=5, note="5 x 188 um, n UT ln 3000 at tt")
-    cell.mos(FMODEL, "MDR", "lo2", "lo2", "lo", "lo", **FUNIT, note="replica of one MDA unit")
-    cell.mos("pfet_01v8", "MPG", "gl", "vbp", "vdd", "vdd", **PUNIT, count=2, note="2I, the clamp current")
-    cell.mos("nfet_01v8", "MNR", "gl", "gl", "lo2", "vss", **CUNIT, note="replica of MNC at 2I")
-    cell.mos("nfet_01v8", "MKL", "lo2", "ng", "vss", "vss", **NUNIT, count=3, note="sinks MDR and MNR")
+    # Cascode gate reference, vg2 plus one resistor drop
+    cell.mos("pfet_01v8", "MPP", "p", "vbp", "vdd", "vdd", **PUNIT, note="reference unit, the RC current")
+    cell.res("RC", "p", "vg2", w=RW, l=RC_L, count=4,
+             note=f"4 x {RC_L} um, vg2c - vg2 of 200 mV at tt; trim here")
 
-    for net in ("z", "vg2", "vg2p", "h", "lo", "lo2", "gl", "ng"):
+    # Cascode gate buffer, NMOS input for the higher common mode. It drives vg2c against the
+    # 36 cascode gates, which a follower could only match at several times the current.
+    cell.mos("nfet_01v8", "MKU", "u", "ng", "vss", "vss", **NUNIT, count=2, note="tail, 2 sink units")
+    cell.mos("nfet_01v8_lvt", "MJP", "w", "p", "u", "vss", **JUNIT, note="reference input")
+    cell.mos("nfet_01v8_lvt", "MJN", "wd", "vg2c", "u", "vss", **JUNIT, note="feedback input")
+    cell.mos("pfet_01v8", "MQD", "wd", "wd", "vdd", "vdd", **QUNIT, note="mirror load")
+    cell.mos("pfet_01v8", "MQW", "w", "wd", "vdd", "vdd", **QUNIT, note="mirror load")
+    cell.mos("pfet_01v8", "MQO", "vg2c", "w", "vdd", "vdd", **QUNIT, count=CASC_UNITS,
+             note="output, same density as MQD")
+    cell.mos("nfet_01v8", "MKO", "vg2c", "ng", "vss", "vss", **NUNIT, count=CASC_UNITS, note="output sink")
+    cell.res("RY", "w", "cw", w=RW, l=RY_L, note="nulling resistor")
+    cell.mim("CY", "cw", "vg2c", w=CY_W, l=CY_W, note="Miller compensation")
+
+    for net in ("vg2", "vg2c", "vlo", "g1", "t", "y", "yd", "p", "u", "w", "wd", "ng"):
         cell.wire(net, "10f")
     cell.write()
 
 
 def power():
     cell = Cell("cauvo_power", [("sleep", "in"), ("preset", "in"), ("i", "inout"), ("q", "inout"),
-                                ("vcm", "in"), ("vpre", "in"), ("vdda", "inout"), ("vdd", "inout"),
-                                ("vss", "inout")])
+                                ("vcm", "in"), ("vpre", "in"), ("vbp", "in"), ("vdda", "inout"),
+                                ("vdd", "inout"), ("vss", "inout")])
 
     # Header
     cell.mos("pfet_01v8_hvt", "MH", "vdda", "sleep", "vdd", "vdd", w=10, l=0.15, nf=4, count=4,
              note="4 x 10 um, 16 mV at 110 uA at ss_cold")
 
-    # Preset switches. The inverter runs from vdda, so it draws nothing in sleep.
+    # Preset inverter, on vdda so it draws nothing in sleep
     cell.mos("pfet_01v8", "MIP", "presetb", "preset", "vdda", "vdda", w=0.84, l=0.15, note="small inverter")
     cell.mos("nfet_01v8", "MIN", "presetb", "preset", "vss", "vss", w=0.42, l=0.15, note="small inverter")
-    cell.mos("nfet_01v8", "MTI", "i", "preset", "vpre", "vss", w=0.84, l=0.3,
-             note="a few kohm, far below the vpre source")
-    cell.mos("pfet_01v8", "MTIP", "i", "presetb", "vpre", "vdda", w=0.84, l=0.3, note="balances injection")
-    cell.mos("nfet_01v8", "MTQ", "q", "preset", "vcm", "vss", w=0.84, l=0.3, note="as MTI")
-    cell.mos("pfet_01v8", "MTQP", "q", "presetb", "vcm", "vdda", w=0.84, l=0.3, note="as MTIP")
+
+    # Follower supply, switched on only during the preset
+    cell.mos("pfet_01v8", "MEN", "ven", "presetb", "vdda", "vdda", w=10, l=0.15, nf=2,
+             note="a few mV at 25 uA")
+
+    # Followers of vpre and vcm
+    for side, target, node, sense in (("I", "vpre", "bi", "fi"), ("Q", "vcm", "bq", "fq")):
+        tail, y, yd, cz = f"t{side.lower()}", f"y{side.lower()}", f"yd{side.lower()}", f"cz{side.lower()}"
+        cell.mos("pfet_01v8", f"MT{side}", tail, "vbp", "ven", "vdda", **PUNIT, count=2, note="tail, 2 units")
+        cell.mos(FMODEL, f"MA{side}", y, target, tail, tail, **FUNIT, note="reference input")
+        cell.mos(FMODEL, f"MB{side}", yd, sense, tail, tail, **FUNIT, note="feedback input, sensed past the switch")
+        cell.mos("nfet_01v8", f"ML{side}", yd, yd, "vss", "vss", w=4, l=2, note="mirror load")
+        cell.mos("nfet_01v8", f"MY{side}", y, yd, "vss", "vss", w=4, l=2, note="mirror load")
+        cell.mos("nfet_01v8", f"MZ{side}", y, "presetb", "vss", "vss", w=0.42, l=0.15,
+                 note="holds the output device off outside the preset")
+        cell.mos("pfet_01v8", f"MS{side}", node, "vbp", "ven", "vdda", **PUNIT, count=HOLD_UNITS,
+                 note=f"{HOLD_UNITS} units, above the 8 uA that an OTA can source")
+        cell.mos("nfet_01v8", f"MO{side}", node, y, "vss", "vss", w=8, l=0.5, nf=2, note="output, sinks up to 20 uA")
+        cell.res(f"RZ{side}", y, cz, w=RW, l=15, note="nulling resistor")
+        cell.mim(f"CC{side}", cz, node, w=12, l=12, note="Miller compensation")
+
+    # Preset switches from the follower outputs
+    cell.mos("nfet_01v8", "MTI", "i", "preset", "bi", "vss", w=3, l=0.15,
+             note="passes 8 uA near vpre at ss_cold, its drop is inside the follower loop")
+    cell.mos("pfet_01v8", "MTIP", "i", "presetb", "bi", "vdda", w=3, l=0.15,
+             note="carries the current where MTI runs out of gate drive, balances injection")
+    cell.mos("nfet_01v8", "MTQ", "q", "preset", "bq", "vss", w=3, l=0.15, note="as MTI")
+    cell.mos("pfet_01v8", "MTQP", "q", "presetb", "bq", "vdda", w=3, l=0.15, note="as MTIP")
+
+    # Sense switches, carrying no current, close the follower loops at i and q
+    cell.mos("nfet_01v8", "MSNI", "i", "preset", "fi", "vss", w=0.42, l=0.15, note="sense switch")
+    cell.mos("pfet_01v8", "MSPI", "i", "presetb", "fi", "vdda", w=0.42, l=0.15, note="sense switch")
+    cell.mos("nfet_01v8", "MSNQ", "q", "preset", "fq", "vss", w=0.42, l=0.15, note="sense switch")
+    cell.mos("pfet_01v8", "MSPQ", "q", "presetb", "fq", "vdda", w=0.42, l=0.15, note="sense switch")
 
     cell.wire("vdda", "50f")
     cell.wire("presetb", "5f")
+    for net in ("ven", "bi", "bq"):
+        cell.wire(net, "10f")
     cell.write()
 
 
