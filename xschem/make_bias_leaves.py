@@ -44,10 +44,11 @@ SUNIT = {"w": 2, "l": 8}
 # Small NMOS sink, a quarter of the sink unit
 NSMALL = {"w": 4, "l": 8}
 
-# Stage ratios, 4 x 14 and 4 x 11. The second stage has its source near 0.1 V, where the
-# slope factor is larger, so its 44 acts as about 54 at the mirror's source and N is near 3000.
+# Stage ratios, 4 x 14 both. The second stage has its source near 0.1 V, where the slope
+# factor is larger, so its 56 acts as about 68 at the mirror's source and N is near 3800. With
+# N near 3000 the worst mismatch sample at ff_hot ran at 946 Hz.
 RATIO_A = 4
-RATIO_W = {1: 14, 2: 11}
+RATIO_W = {1: 14, 2: 14}
 
 # Stage shunt and follower
 SHUNT = {"w": 0.42, "l": 8}
