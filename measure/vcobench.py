@@ -235,16 +235,22 @@ def _late_frequency(scale, values):
     the whole record would then miss the small late cycles.
     """
     keep = scale >= RELEASE
-    crossings = rising_crossings(scale[keep], values[keep], hysteresis=0.05)
+    late = values[keep][len(values[keep]) // 2:]
+    crossings = rising_crossings(scale[keep], values[keep], level=float(np.mean(late)), hysteresis=0.05)
     if len(crossings) < 6:
         raise MeasureError(f"{max(len(crossings) - 1, 0)} whole cycles after the preset, at least 5 are needed")
     return frequency(scale, values, start=crossings[len(crossings) // 2])
 
 
 def _swings(scale, values, start):
-    """Half swings of the whole cycles after start."""
+    """Half swings of the whole cycles after start.
+
+    Cycles are counted about the mean of the later half, because the first swing after the
+    preset can be large and lopsided while the ring settles about an offset mean.
+    """
     keep = scale >= start
-    crossings = rising_crossings(scale[keep], values[keep], hysteresis=0.05)
+    late = values[keep][len(values[keep]) // 2:]
+    crossings = rising_crossings(scale[keep], values[keep], level=float(np.mean(late)), hysteresis=0.05)
     return [_half_swing(scale, values, first, last) for first, last in zip(crossings[:-1], crossings[1:])]
 
 

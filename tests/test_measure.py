@@ -471,12 +471,12 @@ def ring(tmp_path, monkeypatch):
     """Make bench_tune run on a synthetic ring whose amplitude in each cycle is envelope(cycle)."""
     runs = []
 
-    def use(envelope):
+    def use(envelope, offset=lambda cycle: 0.0):
         def transient(corner, title, vctrl, cycles, expected, saved=None):
             stop = float(f"{vcobench.RELEASE + cycles / expected:.6g}")
             times = np.linspace(0, stop, int(cycles * RING_HZ / expected * 100) + 101)
             phase = np.maximum(times - vcobench.RELEASE, 0) * RING_HZ
-            values = 0.6 + envelope(phase) * np.sin(2 * np.pi * phase)
+            values = 0.6 + offset(phase) + envelope(phase) * np.sin(2 * np.pi * phase)
             path = tmp_path / f"{title}.txt"
             np.savetxt(path, np.column_stack([times, values, times, values]), fmt=" %.10e ")
             runs.append(cycles)
@@ -516,6 +516,14 @@ def test_tune_reads_the_frequency_of_a_ring_that_starts_large(ring, capsys):
     assert error is None
     assert figures["f_hz"] == pytest.approx(RING_HZ, rel=1e-3)
     assert figures["amplitude_last_mv"] == pytest.approx(70, abs=0.2)
+
+
+def test_tune_counts_a_ring_that_settles_about_an_offset_mean(ring, capsys):
+    ring(lambda cycle: 0.04 + 0.2 * np.exp(-cycle / 3), lambda cycle: -0.05 + 0.25 * np.exp(-cycle))
+    figures, error = _tune(capsys)
+    assert error is None
+    assert figures["f_hz"] == pytest.approx(RING_HZ, rel=1e-3)
+    assert figures["amplitude_last_mv"] == pytest.approx(40, abs=0.2)
 
 
 def test_tune_fails_a_ring_that_still_falls(ring, capsys):
