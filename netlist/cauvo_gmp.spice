@@ -42,25 +42,28 @@ XRD_5 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=
 * Mirror amplifier reference
 XREF vbp vbpm vdd vss cauvo_gmp_bias
 
-* Limiting pair tails, 6 vbpl units a side
+* Limiting pair tails, 7 vbpl units a side
 XTA1 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTA2 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTA3 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTA4 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTA5 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTA6 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA7 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTB1 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTB2 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTB3 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTB4 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTB5 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTB6 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB7 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Limiting pair
 * Light degeneration keeps the knee near 2 n UT, so gmp compresses where the loss is still linear.
-* Six tail units put gmp near 1.2 times the loss. Five left the low clamp lossy at ss_cold
-* (+0.8% of gm), and seven gave 190 mV at 150 kHz.
-XPA d1a inp sa vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.15 uA
+* Seven tail units put gmp near 1.35 times the loss. The mean of I sits at gmo2's offset, up to
+* 20 mV off vcm under mismatch, which moves gmp off centre and takes about 2% of gm from the net,
+* so six units let mismatch samples at ss_cold die at both ends of the range.
+XPA d1a inp sa vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.175 uA
 XPB d1b inn sb vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRP sa sb vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 21 kohm
 
