@@ -46,11 +46,13 @@ build/rtl/cauvo_sequencer.spice: build/rtl/cauvo_sequencer.v flow/netlist_spice.
 # Drawn OTA core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: netlists
+layout: build/layout/cauvo_ota.gds
+
+build/layout/cauvo_ota.gds: layout/cauvo_ota.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cauvo_ota.tcl < /dev/null > build/layout/magic.log 2>&1
 	grep 'cauvo_ota:' build/layout/magic.log
-	test -s build/layout/cauvo_ota.gds
+	test -s $@
 
 # Main job: the VCO at the 100 kHz setting, typical corner
 vco: build
