@@ -111,6 +111,89 @@ Second review
        connected in every VCO bench.
      - Every VCO bench.
 
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was read twice with operating points, transients, spectra and
+mismatch samples, and the second revision of the plan was then reviewed by hand. Its fifteen
+findings were taken into the second cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The output swing couples into vg2 through 32 M2 gates, 1.56 mV at 100 kHz and 7.8 mV at
+       the top, and the K modulation sets THD at 100 kHz and 1 MHz.
+     - serious
+     - Every M2 has a cascode, and cauvo_tune drives vg2 from an amplifier.
+     - ``thd_100k`` and ``thd_1m`` print ``vg2_ripple_mv``, ``tune_ripple`` in ``make review``.
+   * - The amplitude rests on the difference of two parasitics and spans 190 to 390 mV.
+     - serious
+     - gmp and a degenerated loss pair share one pair of mirrors on vg2, so the net is
+       K (Gp - Gl) with the ratio set by tail units and resistors.
+     - Amplitudes printed by the THD benches, ``tune_low`` and ``tune_high``;
+       ``loop_balance`` in ``make review``.
+   * - gmo's mirror lags 7.2 degrees at 1 MHz and gmp's 34, because of L = 1 units.
+     - serious
+     - L = 0.5 units at the same W/L, Cc and its zero resized with the real bias.
+     - ``mirror_loop`` prints ``ugf_mid_mhz``; ``f_high_mismatch``.
+   * - The low clamp is a current difference times a resistor and spreads 48 mV under
+       mismatch.
+     - serious
+     - Two density-ratio stages of M1 units set the step.
+     - The own row ``clamp_step_sigma`` on ``tune_clamp``; ``f_low_mismatch``.
+   * - The preset drags vcm and vrefm, and linear_range and mirror_loop lean on ideal
+       references.
+     - moderate
+     - Followers of vcm and vpre drive the preset switches. Both benches take their bias from
+       cauvo_bias and cauvo_tune.
+     - ``wakeup`` prints the preset state, ``wakeup_1m`` in ``make review``.
+   * - Corner crossings met every row, with three thin cases.
+     - moderate
+     - The findings above.
+     - ``make crossings``.
+   * - A waveform cut inside its last number is read ten times too large, and NaN passes.
+     - serious
+     - The reader refuses a last line without its newline, and every measurement refuses
+       non-finite input.
+     - pytest.
+   * - A fixed cascode gate cannot follow three decades of M2 current.
+     - serious
+     - vg2c follows vg2 at a PTAT step of about 0.2 V, and vcm is 25 mV higher.
+     - ``make headroom`` from a transient at both ends of vctrl.
+   * - gmp and the loss on two tuning nodes leave 5 mV of sustain margin.
+     - serious
+     - Both are on vg2 and share their mirrors.
+     - ``f_high_mismatch`` and ``f_low_mismatch``.
+   * - The amplitude spans 85 to 160 mV with a PTAT limiter.
+     - moderate
+     - Accepted. The amplitude and headroom are printed at every corner.
+     - ``oscillation``, ``make headroom``.
+   * - A DC offset of node I makes gmp limit unevenly.
+     - moderate
+     - Checked on mismatch samples before any change.
+     - ``make thd-mismatch``.
+   * - The model misses gmp's quadrature current.
+     - moderate
+     - The model holds a lag on each transconductor.
+     - ``model`` (not built yet).
+   * - The sustain test misjudges slowly settling rings.
+     - serious
+     - Runs double up to 320 cycles until the envelope changes by less than 0.5% over ten.
+     - pytest on synthetic envelopes; ``tune_low`` and ``tune_high``.
+   * - The preset pulls the reference string at high settings.
+     - serious
+     - As for the preset above.
+     - ``wakeup_1m`` in ``make review``.
+   * - mirror_loop counted gmp at full current among the least-current points.
+     - minor
+     - Points are grouped by input current.
+     - ``mirror_loop``.
+
 Runs of the review's targets
 ----------------------------
 

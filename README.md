@@ -19,20 +19,23 @@ section III.
 
 ```
   pd, clk, rst_n --> cauvo_sequencer --sleep--> cauvo_power header --> vdda (gated)
-                                     --preset-> cauvo_power switches: I to vpre, Q to vcm
+                                     --preset-> cauvo_power: followers of vpre and vcm hold I and Q
                                      --ready
 
   vdda --> cauvo_bias --> vbp, vbpl, vrefm, vcm, vpre, vg1o
-  vctrl --> cauvo_tune --> vg2 (clamped between vg1o - n UT ln 3000 and vg1o), vg2p
+  vctrl --> cauvo_tune --> vg2 (buffered, clamped between vg1o - n UT ln 3000 and vg1o)
+                           vg2c = vg2 + 0.2 V (PTAT), the cascode gates
 
         +--> gmo1 (inp Q, inn vcm) --> I --+-- Rz -- Cint -- vss        out_i = I
-        |                                  +<-- gmp (inp I, inn vcm, out I)
+        |                                  +<-- gmp and loss (inp I, inn vcm, out I)
         +--- Q <-- gmo2 (inp vcm, inn I) <-+
              +-- Rz -- Cint -- vss                                       out_q = Q
 
-  cauvo_ota (gmo1, gmo2): degenerated lvt PMOS pair, each drain into a cauvo_exp_mirror,
-  one mirror output through a PMOS unity mirror to out, the other straight to out: gm = K Gm0.
-  cauvo_gmp: the same topology scaled to a twentieth of the current, on vbpl and vg2p.
+  cauvo_ota (gmo1, gmo2, drawn): degenerated lvt PMOS pair, each drain into a cauvo_exp_mirror
+  (M1, M2 and a cascode on M2), one mirror output through a PMOS unity mirror to out, the other
+  straight to out: gm = K Gm0.
+  cauvo_gmp: a lightly degenerated limiting pair and a heavily degenerated loss pair, crossed,
+  into one pair of mirrors on vg2, so its net conductance is K (Gp - Gl) with Gp about 1.2 Gl.
 ```
 
 ## Blocks
@@ -41,11 +44,11 @@ section III.
 |---|---|---|
 | cauvo_mirror_amp | xschem/cauvo_mirror_amp.sch | inp inn out vbp vdd vss |
 | cauvo_bias | xschem/cauvo_bias.sch | vbp vbpl vrefm vcm vpre vg1o vdd vss |
-| cauvo_tune | xschem/cauvo_tune.sch | vctrl vg1o vg2 vg2p vbp vdd vss |
-| cauvo_power | xschem/cauvo_power.sch | sleep preset i q vcm vpre vdda vdd vss |
-| cauvo_exp_mirror | netlist/cauvo_exp_mirror.spice | iin iout vg1 vg2 vrefm vbp a s vdd vss |
-| cauvo_ota | netlist/cauvo_ota.spice | inp inn out vg1 vg2 vrefm vbp vdd vss |
-| cauvo_gmp | netlist/cauvo_gmp.spice | inp inn out vg1 vg2 vrefm vbp vdd vss |
+| cauvo_tune | xschem/cauvo_tune.sch | vctrl vg1o vg2 vg2c vbp vdd vss |
+| cauvo_power | xschem/cauvo_power.sch | sleep preset i q vcm vpre vbp vdda vdd vss |
+| cauvo_exp_mirror | netlist/cauvo_exp_mirror.spice | iin iout vg1 vg2 vg2c vrefm vbp a s vdd vss |
+| cauvo_ota | netlist/cauvo_ota.spice, layout/cauvo_ota.tcl | inp inn out vg1 vg2 vg2c vrefm vbp vdd vss |
+| cauvo_gmp | netlist/cauvo_gmp.spice | inp inn out vg1 vg2 vg2c vrefm vbp vbpl vdd vss |
 | cauvo_vco | netlist/cauvo_vco.spice | vctrl out_i out_q sleep preset vdd vss |
 | cauvo_sequencer | rtl/cauvo_sequencer.sv | clk rst_n pd sleep preset ready |
 | cauvo_top | netlist/cauvo_top.spice | vctrl out_i out_q pd clk rst_n ready vdd vss |
