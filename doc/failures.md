@@ -123,6 +123,14 @@ keep the net between -1% and -7% of gm at every corner and setting on the extrac
 is about 0.9 and Gm0 fell from 15.2 to 13.8 uS. The top of the range still reaches 1.17 MHz at
 ss_cold.
 
+**Headroom at ff_hot, open.** The seventh gmp unit that keeps the mismatch samples at ss_cold
+alive raises the net to about -9.5% of gm at ff_hot, where the amplitude reaches 260 mV. At the
+negative peak the mirror output stack is then 113 mV short of 4 UT + 20 mV at the top of the
+range and 74 mV short at the low end (``make headroom``). THD there is still -40.4 dBc at 1 MHz
+and -41.0 dBc at 100 kHz. The spread of the net over the corners (-4.4% at ss_cold to -9.6% at
+ff_hot) comes from the ratio of the pair currents to the loss resistor, and a low-pass reference
+for gmp, which would remove the offset that forced the seventh unit, is the next step.
+
 **Linear range testbench on the real bias.** With the outputs held at vcm itself, the output
 currents of five transconductors flowed into the reference string and bent every curve, and the
 ranges read 42 to 51 mV. The outputs and inputs now sit on a buffered copy of vcm. The search for
@@ -130,6 +138,33 @@ a decade of gm first diverged, because both secant points lay in the flat upper 
 starts from a sweep of one tuning block.
 
 ## Bias, tuning and power gating
+
+These entries come from the second cut's tune and power leaves, run in their own testbenches at
+tt, ss_cold and ff_hot.
+
+**Drain voltage in the clamp stages.** L = 0.5 units gain about 12% of current from 0.5 to 1.0 V
+of Vds. A standard NMOS follower left the wide side's drain about 0.5 V above its partner's, and
+K at the clamp came out at 0.63 of the aim. An lvt follower and a weak shunt brought it to 0.78
+before the unit counts were trimmed.
+
+**Slope factor of the second stage.** Its source sits near 0.1 V, where the slope factor is
+larger, so a ratio of 56 acts as 64 to 70. The stage was kept and trimmed by its unit count.
+
+**Ripple read from a wrong window.** The first ripple testbench took one sample too many and kept
+the mean, so a constant 1.8 V read as 0.72 mV of ripple. It now removes the mean and takes
+exactly whole periods.
+
+**vg2c from a PMOS follower.** An lvt PMOS follower at 2 uA gave 6.5 mV of ripple on vg2c,
+because its gm was too low. vg2c now has an NMOS-input buffer.
+
+**vg2 buffer stability.** With Cc of 0.13 pF and a 1.5 uA output stage the buffer had about 5
+degrees of margin and oscillated at 0.36 V peak to peak at ff_hot. A 4 uA output stage, Cc of
+0.45 pF and a 17 kohm zero give 43 to 68 degrees. A 200 kohm zero made it oscillate again.
+
+**Preset switches.** At ss_cold the W = 0.84 L = 0.3 switches could not pass 8 uA near vpre, and
+the follower fell into a limit cycle with I swinging from 0.51 to 0.91 V. The switches are now
+W = 3 L = 0.15.
+
 
 **Tune headroom.** Followers built from the standard PMOS needed about 1 V of Vsg, which pushed the
 current sources above them out of saturation, and the clamps were off by 60 mV or more.
