@@ -6,9 +6,9 @@ set core_w 12
 set core_nf 2
 set core_l 0.5
 set cascode_units 4
-set cc_w 12
-set cc_l 12
-set rz_l 20
+set cc_w 14
+set cc_l 14
+set rz_l 10
 set rs_l 80
 set res_w 0.35
 set tail_units 7

@@ -33,8 +33,8 @@ XMC_3 iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd
 XMC_4 iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * Loop compensation
-XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 $ 0.3 pF, sized with the real bias at Iss/20 and least K
-XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 20 kohm zero keeps the loop near 40 MHz at Iss/2
+XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 0.4 pF, sized with the real bias at Iss/20 and least K at ss_cold
+XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=10 $ 10 kohm zero
 
 * Drive S from the mirror input
 XAMP vrefm iin a vbp vdd vss cauvo_mirror_amp
