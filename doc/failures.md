@@ -115,7 +115,7 @@ loop at Iss/2 and K = 1, short of the 40 MHz aimed for.
 **Ratio of gmp to the loss.** gmp and the loss share one pair of mirrors, so only their tail
 counts and resistors set the net. Seven gmp tail units gave 190 mV at 150 kHz, because the lag of
 gmo adds 2 to 3% of gm of negative conductance. Five units left the low clamp at ss_cold lossy
-(+0.8% of gm), and the oscillation decayed there from 31 to 18 mV. Six units with Rz of 17 kohm
+(+0.8% of gm), and the oscillation decayed there from 31 to 18 mV. Seven units with Rz of 21 kohm
 keep the net between -1% and -7% of gm at every corner and setting on the extracted core.
 
 **Mirror gain at K = 1.** The short units show drain-induced barrier lowering. M1 sits at about
