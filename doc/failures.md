@@ -105,7 +105,8 @@ mirror is back at L = 1 W = 4, and the M2 cascodes alone bring the output conduc
 1 MHz, and the old Rz of 24 kohm over-compensated it: the net conductance at the top was +10% of
 gm, and the oscillation died at the top and at 100 kHz. Rz was cut to 7.4 kohm on the schematic.
 The extracted core lags more (about 17 fF couple D1 to S past the Cc zero), and with 7.4 kohm the
-amplitude at the 1 MHz setting reached 353 mV and THD -27.5 dBc. Rz is now 17 kohm.
+amplitude at the 1 MHz setting reached 353 mV and THD -27.5 dBc. Rz went to 17 kohm, and to 21 kohm
+once the wider mirror compensation slowed the loop (296 mV at the 1 MHz setting with 17 kohm).
 
 **Mirror compensation with the real bias.** Cc of 0.14 pF with a 10 kohm zero gave at least 57
 degrees with bench references, but 50 degrees at Iss/20 and the least K once vg1 and vg2 came from
