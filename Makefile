@@ -85,7 +85,7 @@ headroom: build
 
 review: build
 	for corner in tt ss_cold ff_hot; do \
-	  for bench in oscillation linear_range mirror_step loop_balance; do \
+	  for bench in oscillation linear_range mirror_step loop_balance tune_ripple; do \
 	    signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 --out build/review/$$bench-$$corner || exit 1; \
 	  done; \
 	done

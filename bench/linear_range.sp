@@ -41,18 +41,18 @@ Vo5 o5 cm 0
 set num_threads=1
 
 * Find the control voltages a decade of gm apart
-* A sweep of one tuning block gives a first guess a decade of a nominal n UT apart, and three
-* secant steps on log gm refine each one, since the slope factor is only known from the run.
+* Above the low clamp vg2 follows vctrl, so the first guess for each setting lies a nominal
+* n UT ln 10 (77 mV) a decade below vg1o, and three secant steps on log gm refine each one, since
+* the slope factor and the buffer's offset are only known from the run. A DC sweep of vctrl for
+* the guesses fell back on gmin stepping at every point and ran for 25 minutes at ss_cold.
 * Values are kept in variables, because vectors do not outlive the plot that made them.
-dc vc4 0 1.6 0.01
-let shift = v(g4) - v(vg1o)
-meas dc guess2 when shift=-0.077 cross=1
-meas dc guess3 when shift=-0.154 cross=1
-meas dc guess4 when shift=-0.231 cross=1
+op
+let guess2 = v(vg1o) - 0.077
+let guess3 = v(vg1o) - 0.154
+let guess4 = v(vg1o) - 0.231
 set guess2 = "$&guess2"
 set guess3 = "$&guess3"
 set guess4 = "$&guess4"
-op
 ac lin 1 1k 1k
 let top = mag(i(vo1))
 set top = "$&top"
@@ -72,13 +72,11 @@ foreach setting 2 3 4
   set low = "$&start"
   set high = "$&above"
   alter vc$setting dc = $high
-  op
   ac lin 1 1k 1k
   let gain = ln(mag(i(vo$setting)))
   set loggain_high = "$&gain"
   repeat 3
     alter vc$setting dc = $low
-    op
     ac lin 1 1k 1k
     let gain = ln(mag(i(vo$setting)))
     let next = $low + (ln($wanted) - gain)*($high - $low)/($loggain_high - gain)
@@ -90,7 +88,6 @@ foreach setting 2 3 4
 end
 
 * Check the settings
-op
 ac lin 1 1k 1k
 let gm_k1_us = 1e6*mag(i(vo1))
 let gm_k01_ratio = mag(i(vo1))/mag(i(vo2))

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the requirements and
-the plan. The first review found the eight faults of the first table, and the plan was fixed
-before any circuit was drawn. The second review came later and found the five cases of the
-second table, which were taken into the first transistor-level cut. Each row names the bench or
-make target that covers it. The results of those runs are in the README and in
-``doc/failures.md``.
+The plan went through two design reviews before design work, each working from the requirements
+and the plan alone. The first found the eight faults of the first table, and the plan was fixed
+before any circuit was drawn. The second came later and found the five cases of the second
+table, which were taken into the first transistor-level cut. The third table holds the findings
+on that cut. Each row names the testbench or make target that covers it. The results of those
+runs are in the README and in the Review runs record.
 
 First review
 ------------
@@ -114,9 +114,9 @@ Second review
 Review of the first cut
 -----------------------
 
-The first transistor-level cut was read twice with operating points, transients, spectra and
-mismatch samples, and the second revision of the plan was then reviewed by hand. Its fifteen
-findings were taken into the second cut.
+The first transistor-level cut was examined with operating points, transients, spectra and
+mismatch samples. Its fifteen findings, and the second revision of the plan that answers them,
+were taken into the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,9 @@ findings were taken into the second cut.
 Runs of the review's targets
 ----------------------------
 
-The serious findings each have a run, and the last runs gave the figures below. All come from the
-schematic.
+The runs below were made on the final second cut, with the extracted core in the VCO testbenches
+and the schematic of the other leaves. The block testbenches mirror_loop, mirror_step, linear_range
+and tune_ripple simulate schematics.
 
 .. list-table::
    :header-rows: 1
@@ -209,38 +210,30 @@ schematic.
      - ss_cold
      - ff_hot
    * - ``make review``: oscillation amplitude at 100 kHz, mV
-     - 222
-     - 189
-     - 245
-   * - ``make review``: linear range of gmo at K = 1 and of gmp, mV
-     - 268 and 41
-     - 291 and 39
-     - 242 and 42
+     - 219
+     - 173
+     - 264
    * - ``make review``: change of the linear range over three decades, %
-     - 18.5
-     - 16.3
-     - 19.7
-   * - ``make review``: mirror_step overshoot at Iss/20, %, and settling to 2%, ns
-     - 18.8 and 290
-     - 17.9 and 287
-     - 19.4 and 303
-   * - ``make headroom``: least Vds of M1 and M2 over 4 UT at vctrl = 0 and vdd, mV
+     - 9.3
+     - 9.3
+     - 9.3
+   * - ``make review``: mirror_step overshoot at Iss/20, %, and settling, ns
+     - 0.84 and 90
+     - 0.30 and 100
+     - 1.53 and 87
+   * - ``make review``: net conductance of node I over the range, % of gm
+     - -8.1 to -6.2
+     - -6.8 to -4.9
+     - -10.2 to -7.0
+   * - ``tune_ripple``: vg2 ripple at 1 MHz, mV
+     - 0.13
+     - 0.16
+     - 0.10
+   * - ``make headroom``: least Vds over 4 UT + 20 mV at the top and the low end, mV
      - not run
-     - 127 and 139
-     - 115 and 141
-   * - ``make headroom``: reversals of vg2 - vg1o over a vctrl sweep from 0 to vdd, and the
-       largest static supply current, uA
-     - not run
-     - 0 and 87
-     - 0 and 143
-   * - ``wakeup``: amplitude error 200 us after pd falls, %
-     - 4.9
-     - 4.9
-     - 3.0
+     - -0.2 and +12.9
+     - -121.0 and -73.9
 
-The headroom figures are static operating points. At the negative peak of the 230 to 360 mV
-swings the drain of M2 in the mirror that drives an output comes within a few tens of mV of S, so
-the amplitude, not the bias, sets the headroom. gmp's 10% knee of about 40 mV is far above the
-planned 28 mV, which is the first cause of the large amplitude (``doc/failures.md``). The wake-up figures
-at tt and ss_cold come from runs with the default truncation error tolerance, and the one at
-ff_hot from a run with trtol=1, which every wake-up run now uses.
+The crossings met every row and every block worked there, except the mirror loop at ss with low
+resistors and capacitors, which holds 54.7 degrees at its greatest current. That case, the
+headroom at ff_hot and the amplitude window of 85 to 160 mV are open items.

@@ -38,7 +38,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m measure.plot")
     parser.add_argument("source")
     parser.add_argument("target")
-    parser.add_argument("--title", default="Cauvo outputs, schematic, tt")
+    parser.add_argument("--title", default="Cauvo outputs, extracted core, tt, make vco")
     args = parser.parse_args(argv)
     try:
         outputs(args.source, args.target, title=args.title)

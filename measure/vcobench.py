@@ -37,6 +37,7 @@ PRESET_LEAD = 100e-9
 # Sustained oscillation at the ends of the control range
 FLOOR = 0.025
 FIRST_CYCLES, MOST_CYCLES = 40, 320
+GUESS_LOW, GUESS_HIGH = 300.0, 1.0e6
 TUNE_RUNS = 6
 
 
@@ -185,10 +186,13 @@ def bench_tune(corner, end):
     ten cycles, so a slow ring is judged where it ends and not where it starts. A settled envelope
     must lie above 25 mV. Every run after the first is sized by the frequency that the run before
     found. A run at a guessed frequency that shows too few cycles is repeated, while one at a
-    measured frequency has a ring that died out.
+    measured frequency has a ring that died out. The guesses lie below the slowest corner's ends
+    (about 350 Hz and 1.17 MHz at ss_cold), so the first run is long enough at every corner: its
+    cost is set by the guess, at 200 steps a guessed cycle, so a faster oscillation only gets more
+    cycles in the same run.
     """
     vctrl = 0.0 if end == "low" else corner.vdd
-    rate = 500.0 if end == "low" else 1.5e6
+    rate = GUESS_LOW if end == "low" else GUESS_HIGH
     wanted, measured = FIRST_CYCLES, False
     for attempt in range(TUNE_RUNS):
         path, stop = transient(corner, f"tune_{end}_{attempt}", vctrl, wanted + 2, rate)

@@ -217,3 +217,17 @@ The step is now sized for 1 kHz.
 **Wake-up timing.** The clock of the first wakeup run rose at half a period, so pd fell just after
 a falling edge and the preset was released 45.8 us after pd, not at the worst case. pd now falls
 20 ns after a rising edge.
+
+**Linear range search.** The linear_range testbench found its first guesses from a DC sweep of one
+control voltage over the whole bench. Every point fell back on gmin stepping, and the sweep ran
+for 25 minutes at ss_cold, the longest single run of CI. Above the low clamp vg2 follows vctrl, so
+the guesses now lie 77 mV a decade below vg1o and the secant steps correct the rest. An operating
+point before each AC run was dropped too, because the AC run finds its own. The bench takes 147 s
+at ss_cold and gives the same 9.3% change.
+
+**First run at the ends of the range.** tune_low and tune_high first guessed 500 Hz and 1.5 MHz.
+At ss_cold the oscillation runs at 354 Hz and 1.17 MHz, so the first run showed fewer than 40
+cycles and was repeated at the measured frequency, for every corner and mismatch sample below the
+guess. The guesses are now 300 Hz and 1 MHz, below the slowest corner. A run costs the same number
+of steps whatever the frequency, so a faster corner only gets more cycles (89 at 641 Hz at ff_hot,
+at 94 steps a cycle).

@@ -1,62 +1,77 @@
 # Review runs
 
-These runs are too long for CI and are made by the make targets named below. Every figure comes
-from the schematic of the leaves with the extracted core in the VCO benches, except the block
-benches mirror_loop, mirror_step and linear_range, which simulate the schematic of the mirror and
-the OTA. They ran on the design of the commits before the last two changes to the mirror loop
-(Cc 0.3 pF with a 20 kohm zero, Rz 17 kohm, now 0.4 pF with 10 kohm and Rz 21 kohm). Neither
-change touches the bias, tune, power or the clamp, and the CI run in the README covers the rows on
-the final design. Runs that did not finish are listed as not run.
+These runs are too long for CI and are made by the make targets named below. They ran on the
+final second cut (mirror compensation 0.4 pF with a 10 kohm zero, Rz 21 kohm, seven gmp tail
+units). The VCO testbenches simulate the extracted core with the schematic of the other leaves.
+The block testbenches mirror_loop, mirror_step and linear_range simulate the schematic of the
+mirror and of the OTA, with the real bias and tuning blocks.
 
 ## Corner crossings (`make crossings`)
 
-| Bench | ss, 1.98 V, 0 C | ff, 1.62 V, 70 C | ss, 1.62 V, 0 C, R and C low | ff, 1.98 V, 70 C, R and C high |
-|---|---|---|---|---|
-| mirror_loop, least and greatest current, deg | 50.1 and 57.1 | 80.0 and 60.7 | 50.7 and 54.7 | 77.1 and 59.4 |
-| bias_startup, settle_us | 6.5 | 8.4 | 12.7 | 3.3 |
-| tune_clamp, step mV and K times 3000 | -282.4, 0.75 | -345.2, 0.85 | -282.0, 0.78 | -346.2, 0.80 |
-| power_down, nA | 1.74 | 1.93 | 1.14 | 3.97 |
-| tune_high, MHz and mV | 1.504, 191 | 1.371, 190 | 1.785, 326 | 1.175, 142 |
-| thd_100k, dBc and mV | -42.0, 221 | -42.6, 220 | -42.8, 214 | not run |
+Each block's shortest testbench runs once at the four crossings that the specification's ranges
+allow. The run took 2195 s of wall time on one core.
 
-The mirror loop missed 55 degrees at both ss_cold crossings with 0.3 pF of compensation, and 52.7
-degrees at ss_cold itself. The compensation was widened to 0.4 pF with a 10 kohm zero, which gives
-58.9 degrees at ss_cold (`signoff sim signoff/cauvo.toml mirror_loop --corner ss_cold`). The
-crossings were not run again on it, so they stay an open case.
+| Testbench | ss, 1.98 V, 0 C | ff, 1.62 V, 70 C | ss, 1.62 V, 0 C, R and C low | ff, 1.98 V, 70 C, R and C high |
+|---|---|---|---|---|
+| mirror_loop, least and greatest current, deg | 56.3 and 57.2 | 90.5 and 68.1 | 56.9 and **54.7** | 88.4 and 69.1 |
+| mirror_loop, loop bandwidth at Iss/2 and K = 1, MHz | 28.6 | 54.0 | 30.8 | 53.6 |
+| bias_startup, settle_us | 6.5 | 8.4 | 12.7 | 3.3 |
+| tune_clamp, step mV | -282.4 | -345.2 | -282.0 | -346.2 |
+| power_down, nA | 1.82 | 1.93 | 1.14 | 3.97 |
+| tune_high, MHz and mV | 1.504, 217 | 1.374, 206 | 1.740, 370 | 1.181, 141 |
+| thd_100k, dBc and mV | -42.0, 220 | -42.6, 218 | -42.8, 214 | -40.6, 243 |
+
+Every block works at every crossing. The mirror loop misses 55 degrees by 0.3 degrees at its
+greatest current at ss with low resistors and capacitors, where the smaller Cc and Rz move the
+zero of the compensation up. This case is open. With high passives at ff the top of the range
+falls to 1.18 MHz, still above 1 MHz. The amplitude at the top reaches 370 mV with low passives,
+outside the 85 to 160 mV aimed for.
 
 ## Headroom (`make headroom`)
 
 The least Vds of any device in the mirror output stacks over 4 UT + 20 mV, at the negative peak
-of the transient, with the swing of out_i.
+of the transient, with the peak-to-peak swing of out_i.
 
 | Corner | Top of the range | Low end |
 |---|---|---|
-| ss_cold | +1.4 mV at 130 mV | +12.9 mV at 136 mV |
-| ff_hot | -112.8 mV at 268 mV | -73.8 mV at 210 mV |
+| ss_cold | -0.2 mV at 148 mV | +12.9 mV at 136 mV |
+| ff_hot | -121.0 mV at 290 mV | -73.9 mV at 210 mV |
 
-At ff_hot the stack is short of its room. THD stays met there (below), and the case is open.
+At ff_hot the stack is short of its room, and at ss_cold the top of the range just reaches it.
+Every THD row is still met at these corners. The case is open.
 
 ## Distortion under mismatch (`make thd-mismatch`)
 
-thd_100k over eight fixed-seed mismatch samples at tt: -43.97 to -38.42 dBc on out_i (sigma
-1.8 dB), amplitude 168 to 239 mV. The worst sample meets the -35 dBc limit, so gmp keeps its
-reference on vcm.
+thd_100k over eight fixed-seed mismatch samples at tt gave -43.8 to -37.6 dBc on out_i (sigma
+2.0 dB), with amplitudes of 171 to 241 mV and a vg2 ripple of 0.038 to 0.057 mV. The worst sample
+meets the -35 dBc limit, so gmp keeps its reference on vcm.
 
 ## Review (`make review`)
 
-Only part of it ran before the last changes and was stopped there.
-
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| oscillation, amplitude mV and quadrature error deg | 220, 1.02 | 174, 0.88 | not run |
-| linear_range, change % (ranges 258 to 282 mV at tt) | 9.3 | not run | not run |
-| mirror_step at Iss/20, overshoot % and settling ns | 2.1, 104 | not run | not run |
-| loop_balance, net conductance of node I, % of gm | -6.2 to -8.2 | not run | not run |
-| wakeup_1m | not run | not run | not run |
+| oscillation at 100 kHz, amplitude mV | 219 | 173 | 264 |
+| oscillation at 100 kHz, quadrature error deg | 1.01 | 0.86 | 0.98 |
+| linear_range, change % | 9.3 | 9.3 | 9.3 |
+| linear_range, range at K = 1 and K = 0.001, mV | 282 and 258 | 248 and 227 | 332 and 304 |
+| mirror_step at Iss/20, overshoot % and settling ns | 0.84, 90 | 0.30, 100 | 1.53, 87 |
+| loop_balance over the range, net conductance of node I, % of gm | -8.1 to -6.2 | -6.8 to -4.9 | -10.2 to -7.0 |
+| tune_ripple, vg2 and vg2c ripple at 1 MHz, mV | 0.13 and 1.25 | 0.16 and 1.72 | 0.10 and 0.92 |
+
+tune_ripple joined the target after this run and was run on its own at each corner with
+`signoff sim bench/review.toml tune_ripple --corner C`. It swings the drains of 36 M2 and 36
+cascode units at 1 MHz, more than the VCO does, and vg2 stays within the 0.2 mV aimed for.
+
+The wake-up at the 1 MHz setting (wakeup_1m, tt, vctrl = 0.819 V) released the preset 61.0 us
+after pd fell. The amplitude 200 us after pd fell was within 0.011% of its settled value, and
+during the preset I sat 1.82 mV from vpre and Q 1.76 mV from vcm. The whole target took 2896 s of
+wall time on one core.
+
+The amplitude at 100 kHz lies at 173 to 264 mV over the corners, above the 85 to 160 mV aimed
+for, because the net conductance of node I reaches -10% of gm at ff_hot. Distortion and the
+mismatch rows are met with it, and the narrower window is open.
 
 ## Mismatch at the ends of the range
 
-Run with `signoff sim signoff/cauvo.toml tune_low --corner ss_cold --samples 8` and the same for
-tune_high, on the design with 0.3 pF of mirror compensation: tune_low sustained in all eight
-samples at 342 to 448 Hz and tune_high in all eight at 1.127 to 1.312 MHz. With six gmp tail
-units, one sample died and one still decayed at each end.
+CI runs tune_low and tune_high on eight fixed-seed mismatch samples at ss_cold and ff_hot for the
+rows f_low_mismatch and f_high_mismatch. Their figures are in the README.
