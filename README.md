@@ -23,7 +23,7 @@ section III.
                                      --ready
 
   vdda --> cauvo_bias --> vbp, vbpl, vrefm, vcm, vpre, vg1o
-  vctrl --> cauvo_tune --> vg2 (buffered, clamped between vg1o - n UT ln 3000 and vg1o)
+  vctrl --> cauvo_tune --> vg2 (buffered, clamped between vg1o - n UT ln N and vg1o, N about 3800)
                            vg2c = vg2 + 0.2 V (PTAT), the cascode gates
 
         +--> gmo1 (inp Q, inn vcm) --> I --+-- Rz -- Cint -- vss        out_i = I
@@ -57,85 +57,112 @@ Each output is rated for a capacitive load of 0.2 pF, which every VCO testbench 
 
 ## Control range
 
-The control voltage vctrl maps onto the tuning gate vg2 with unity slope, between two clamps that
-follow the replica gate vg1o. At vctrl = 0 V the mirror gain K sits at its low clamp, about
-1/3000, and at vctrl = vdd at its high clamp, K = 1. Both ends of the range are therefore
-reached at every corner by driving vctrl to a rail. The frequency at a given vctrl in between
-moves with the corner and the temperature (the 100 kHz setting lies between 0.60 and 0.65 V),
-so the host sets vctrl from the frequency that it measures.
+The control voltage vctrl maps onto the tuning gate vg2 with a slope of about 0.86 (tune_clamp),
+between two clamps that follow the replica gate vg1o. At vctrl = 0 V the mirror gain K sits at its low clamp, n UT ln N
+below vg1o from a density-ratio replica (N about 3800), and at vctrl = vdd at its high clamp,
+K = 1. Both ends of the range are therefore reached at every corner by driving vctrl to a rail.
+The frequency at a given vctrl in between moves with the corner and the temperature (the 100 kHz
+setting lies between 0.61 and 0.67 V over the corners), so the host sets vctrl from the frequency
+that it measures.
 
-| vctrl | Frequency, schematic | Run |
-|---|---|---|
-| 0 V | 566 Hz (tt), 649 Hz (ss_cold), 549 Hz (ff_hot) | `signoff sim signoff/cauvo.toml tune_low --corner C` |
-| vdd | 1.42 MHz (tt), 1.12 MHz (ss_cold), 1.81 MHz (ff_hot) | `signoff sim signoff/cauvo.toml tune_high --corner C` |
+| vctrl | tt | ss_cold | ff_hot | Under mismatch, ss_cold and ff_hot |
+|---|---|---|---|---|
+| 0 V | 463 Hz | 353 Hz | 641 Hz | 349 to 764 Hz |
+| vdd | 1.449 MHz | 1.168 MHz | 1.803 MHz | 1.119 to 1.996 MHz |
+
+These frequencies come from tune_low and tune_high on the extracted core, in the CI run described
+under Results. `signoff sim signoff/cauvo.toml tune_low --corner tt` repeats one of them.
 
 ## Results
 
-Every figure below comes from the schematic: the leaves are netlisted from xschem and the levels
-above are the hand-written SPICE, with estimated wire loads and no extracted layout. They come
-from the whole `signoff run signoff/cauvo.toml` that `.ci/run` made on a clean clone, at the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
-(1.98 V, 70 C, low), with eight fixed-seed mismatch samples at ss_cold and ff_hot for the two
-mismatch rows.
+Every figure below comes from the whole `signoff run signoff/cauvo.toml` that `.ci/run` made on a
+clean clone of this revision's circuits and testbenches. The VCO testbenches simulate
+cauvo_ota as its C-only extraction from the drawn core, with the other leaves netlisted from
+xschem and the levels above from the hand-written SPICE. signoff's own status reads "on the
+schematic" for every row, because the testbenches also hold schematic cells. The block testbenches
+linear_range and mirror_loop simulate the schematic of the OTA and of the mirror. The corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C,
+low), with eight fixed-seed mismatch samples at ss_cold and ff_hot for the two mismatch rows and
+at tt for the clamp step.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, control voltage at its low end | at most 1000 | 649.17 | Hz | ss_cold | 548.61 | 649.17 | met on the schematic |
-| Highest frequency, control voltage at its high end | at least 1000000 | 1.1239e+06 | Hz | ss_cold | 1.1239e+06 | 1.8149e+06 | met on the schematic |
-| Lowest frequency under mismatch, at both extreme corners | at most 1000 |  | Hz |  |  |  | not measured |
-| Highest frequency under mismatch, at both extreme corners | at least 1000000 |  | Hz |  |  |  | not measured |
-| THD at 1 kHz | at most -35 | -41.34 | dBc | ff_hot | -45.754 | -41.34 | met on the schematic |
-| THD at 100 kHz | at most -35 | -32.843 | dBc | tt | -33.527 | -32.843 | missed on the schematic |
-| THD at 1 MHz | at most -35 | -25.212 | dBc | ff_hot | -26.302 | -25.212 | missed on the schematic |
-| Change of the OTA's linear input range over three decades of gm | at most 20 | 19.723 | % | ff_hot | 16.34 | 19.723 | met on the schematic |
-| Mirror input loop phase margin at minimum input current | at least 55 | 64.654 | deg | ss_cold | 64.654 | 68.238 | met on the schematic |
-| Mirror input loop phase margin at maximum input current | at least 55 | 61.946 | deg | tt | 61.946 | 62.775 | met on the schematic |
-| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 | 4.9139 | % | ss_cold | 3.0095 | 4.9139 | met on the schematic |
-| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 | 3.9681 | nA | ff_hot | 1.1405 | 3.9681 | met on the schematic |
-| Supply current at the 1 MHz setting | at most 140 | 104.1 | uA | tt | 104.1 | 104.1 | met on the schematic |
-| Quadrature error of the two outputs at the 100 kHz setting | at most 3 | 1.9128 | deg | tt | 1.9128 | 1.9128 | met on the schematic |
-| Peak output amplitude at the 100 kHz setting | at least 50 | 188.89 | mV | ss_cold | 188.89 | 244.52 | met on the schematic |
-| Time for the bias current to settle within 5% after the supply is switched on | at most 20 | 8.6293 | us | ss_cold | 2.533 | 8.6293 | met on the schematic |
+| Lowest frequency, control voltage at its low end | at most 1000 | 641.05 | Hz | ff_hot | 353.48 | 641.05 | met |
+| Highest frequency, control voltage at its high end | at least 1000000 | 1.1677e+06 | Hz | ss_cold | 1.1677e+06 | 1.8029e+06 | met |
+| Lowest frequency under mismatch, at both extreme corners | at most 1000 | 763.84 | Hz | ff_hot sample 2 | 348.54 | 763.84 | met |
+| Highest frequency under mismatch, at both extreme corners | at least 1000000 | 1.1193e+06 | Hz | ss_cold sample 5 | 1.1193e+06 | 1.9963e+06 | met |
+| THD at 1 kHz | at most -35 | -41.891 | dBc | ff_hot | -44.113 | -41.891 | met |
+| THD at 100 kHz | at most -35 | -41.035 | dBc | ff_hot | -44.57 | -41.035 | met |
+| THD at 1 MHz | at most -35 | -40.079 | dBc | ff_hot | -43.279 | -40.079 | met |
+| Change of the OTA's linear input range over three decades of gm | at most 20 | 9.3256 | % | ss_cold | 9.2836 | 9.3256 | met |
+| Mirror input loop phase margin at minimum input current | at least 55 | 58.862 | deg | ss_cold | 58.862 | 90.95 | met |
+| Mirror input loop phase margin at maximum input current | at least 55 | 58.252 | deg | ss_cold | 58.252 | 67.781 | met |
+| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 | 9.3113 | % | ss_cold | 1.5668 | 9.3113 | met |
+| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 | 3.9707 | nA | ff_hot | 1.141 | 3.9707 | met |
+| Supply current at the 1 MHz setting | at most 140 | 120.18 | uA | tt | 120.18 | 120.18 | met |
+| Quadrature error of the two outputs at the 100 kHz setting | at most 3 | 1.0084 | deg | tt | 1.0084 | 1.0084 | met |
+| Peak output amplitude at the 100 kHz setting | at least 50 | 173 | mV | ss_cold | 173 | 264.44 | met |
+| Time for the bias current to settle within 5% after the supply is switched on | at most 20 | 14.171 | us | ss_cold | 3.9846 | 14.171 | met |
 | Model frequency against the transistor VCO, worst of three control points | at most 5 |  | % |  |  |  | not measured |
 | Failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.064 | ns | tt | 9.064 | 9.064 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2445 | ns | tt | 0.2445 | 0.2445 | met |
-| THD at 10 kHz (stretch) | at most -45 | -41.794 | dBc | ff_hot | -45.673 | -41.794 | missed on the schematic (stretch) |
-| Lowest frequency at typical (stretch) | at most 100 | 566.48 | Hz | tt | 566.48 | 566.48 | missed on the schematic (stretch) |
-| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 | 122.6 | mV | ss_cold | 122.6 | 127.6 | met on the schematic |
-| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 | 328.9 | mV | ss_cold | 328.9 | 359.4 | met on the schematic |
+| THD at 10 kHz (stretch) | at most -45 | -41.323 | dBc | ff_hot | -42.782 | -41.323 | missed (stretch) |
+| Lowest frequency at typical (stretch) | at most 100 | 462.79 | Hz | tt | 462.79 | 462.79 | missed (stretch) |
+| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 | 137.3 | mV | ss_cold | 137.3 | 209.7 | met |
+| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 | 147.4 | mV | ss_cold | 147.4 | 289.7 | met |
+| Spread (sigma) of the low clamp step vg2 - vg1o under mismatch | at most 5 | 3.481 | mV | tt, sigma of 8 samples | 3.481 | 3.481 | met |
 
-The last column says how each row stands: met, missed, or not measured where the bench gave no
-value (a mismatch sample whose oscillation was not sustained). The two stretch rows gate
-nothing. That run took 573 s of wall time and 70 CPU minutes on eight cores, including the two
-planted faults, both of which were caught.
+The model row is not measured because the Verilog-A model is not built yet. The two stretch rows
+gate nothing. Both planted circuit faults were caught. `signoff run signoff/cauvo_ota.toml` gave
+SIGNOFF PASS: DRC and LVS clean, the C-only extraction, the linear range of the drawn core over
+three decades of gm, and the planted layout fault caught. The run on `signoff/cauvo.toml` ends
+SIGNOFF OPEN, with the model row as its only open item.
 
-### Open rows
+The whole CI run took 1427 s of wall time and 173 CPU minutes on eight cores.
 
-THD at 100 kHz and at 1 MHz is missed because the amplitude settles at 190 to 390 mV instead of
-near 125 mV. gmp's limiting knee is larger than planned, and the net negative conductance of the
-loop moves by a factor of two over the range, so gmp settles deep in its compression. Under
-mismatch the low clamp of the control range spreads by about 50 mV (sigma) both ways: in half of
-the samples it lands where the oscillation dies, and two sustained samples run above 1 kHz. At ss_cold three of eight samples are not sustained
-at the top of the range. The three attempts on the amplitude, and the other design failures, are
-in `doc/failures.md`. `signoff/pending` lists every open row with its figure, and the parts that
-are not built yet: the drawn core, the Verilog-A model, the planted layout and model faults, and
-the datasheet. Until the drawn core exists, no figure comes from an extracted layout.
+### Open items
 
-Not run yet: the crossings of the specification's ranges outside CI (slow and cold, fast and hot
-at low supply, passives against transistors), and the noise of the outputs.
+`signoff/pending` lists what is still open. The Verilog-A model, its agreement row, the planted
+fault that must move a figure of the model, and the datasheet are not built yet. Four aims of the
+second cut are missed, each with its best figure there.
 
-The main job, `make vco`, simulates the schematic at the 100 kHz setting at tt and plots both
-outputs:
+- The amplitude lies at 82 to 370 mV over the corners, settings and mismatch samples instead of
+  85 to 160 mV. At ff_hot the net conductance of node I reaches -10% of gm, and gmp settles deep
+  in its compression. Every THD row is met with it.
+- At the negative peak the mirror output stack is 121 mV short of 4 UT + 20 mV at the top of the
+  range at ff_hot, and 0.2 mV short at ss_cold.
+- The mirror loop at Iss/2 and K = 1 reaches 31.7 MHz at tt, short of 40 MHz.
+- The mirror loop holds 54.7 degrees at its greatest current at one crossing outside the corners
+  (ss, 1.62 V, 0 C, low resistors and capacitors).
 
-![Outputs at the 100 kHz setting, schematic, tt](doc/vco_100k_tt.png)
+Noise of the outputs is not characterised.
+
+## Design review runs
+
+The runs that are too long for CI are make targets, and their results are in [Review runs](doc/records.md):
+`make crossings` (each block's shortest testbench at the crossings of the supply, temperature and
+passive ranges), `make headroom` (the room of the mirror output stacks at the negative peak),
+`make review` (oscillation, linear range, mirror step, loop balance and the wake-up at the 1 MHz
+setting) and `make thd-mismatch` (thd_100k over eight mismatch samples at tt). The findings of the
+design review, with their fixes and the run that covers each, are in [Design review](doc/design_review.rst),
+and every failed attempt is in [Design failures](doc/failures.md).
+
+The main job, `make vco`, simulates cauvo_top with the extracted core at the 100 kHz setting at tt
+and plots both outputs:
+
+![Outputs at the 100 kHz setting, extracted core, tt](doc/vco_100k_tt.png)
+
+The drawn core, 72.8 um by 151.1 um, from `layout/cauvo_ota.tcl`:
+
+![Layout of cauvo_ota](doc/cauvo_ota_layout.png)
 
 ## Using the project
 
 The project needs these tools on the PATH: ngspice, xschem, Yosys, Icarus Verilog,
-OpenROAD with its flow scripts, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. It also
+OpenROAD with its flow scripts, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. It also
 needs `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
 signed off. Python packages (numpy, scipy, matplotlib, pytest) are installed into a virtual
 environment under `build/` by the first `make`.
@@ -143,9 +170,9 @@ environment under `build/` by the first `make`.
 | Command | What it does |
 |---|---|
 | `make vco` | The main job: builds everything and runs the VCO at the 100 kHz setting at the typical corner, writing `build/vco.png` with both outputs. |
-| `make check` | Runs the tests: pytest on the measurement package, the open items of `signoff/pending`, and `signoff run signoff/cauvo.toml` whole. |
+| `make check` | Runs the tests: pytest on the measurement package, the open items of `signoff/pending`, and `signoff run` whole on `signoff/cauvo.toml` and `signoff/cauvo_ota.toml`. |
 
-Other targets: `make headroom` and `make review` repeat the runs of the design review, and
+`make layout` draws the core into `build/layout/cauvo_ota.gds`, and
 `signoff sim signoff/cauvo.toml BENCH --corner tt` runs one testbench at one corner.
 
 Everything that is built goes under `build/`. CI runs `.ci/run`, which calls `make check`.
