@@ -58,12 +58,12 @@ Each output is rated for a capacitive load of 0.2 pF, which every VCO testbench 
 ## Control range
 
 The control voltage vctrl maps onto the tuning gate vg2 with a slope of about 0.86 (tune_clamp),
-between two clamps that follow the replica gate vg1o. At vctrl = 0 V the mirror gain K sits at its low clamp, n UT ln N
-below vg1o from a density-ratio replica (N about 3800), and at vctrl = vdd at its high clamp,
-K = 1. Both ends of the range are therefore reached at every corner by driving vctrl to a rail.
-The frequency at a given vctrl in between moves with the corner and the temperature (the 100 kHz
-setting lies between 0.61 and 0.67 V over the corners), so the host sets vctrl from the frequency
-that it measures.
+between two clamps that follow the replica gate vg1o. At vctrl = 0 V the mirror gain K sits at its
+low clamp, n UT ln N below vg1o from a density-ratio replica (N about 3800), and at vctrl = vdd at
+its high clamp, K = 1. Both ends of the range are therefore reached at every corner by driving
+vctrl to a rail. The frequency at a given vctrl in between moves with the corner and the
+temperature (the 100 kHz setting lies between 0.61 and 0.67 V over the corners), so the host sets
+vctrl from the frequency that it measures.
 
 | vctrl | tt | ss_cold | ff_hot | Under mismatch, ss_cold and ff_hot |
 |---|---|---|---|---|
