@@ -41,10 +41,10 @@ Vo5 o5 cm 0
 set num_threads=1
 
 * Find the control voltages a decade of gm apart
-* Above the low clamp vg2 follows vctrl, so the first guess for each setting lies a nominal
+* Between the clamps vg2 roughly follows vctrl, so the first guess for each setting lies a nominal
 * n UT ln 10 (77 mV) a decade below vg1o, and three secant steps on log gm refine each one, since
-* the slope factor and the buffer's offset are only known from the run. A DC sweep of vctrl for
-* the guesses fell back on gmin stepping at every point and ran for 25 minutes at ss_cold.
+* the slope of the tuning block and n are only known from the run. A DC sweep of vctrl for the
+* guesses falls back on gmin stepping at every point and runs for 25 minutes at ss_cold.
 * Values are kept in variables, because vectors do not outlive the plot that made them.
 op
 let guess2 = v(vg1o) - 0.077

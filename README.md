@@ -57,13 +57,15 @@ Each output is rated for a capacitive load of 0.2 pF, which every VCO testbench 
 
 ## Control range
 
-The control voltage vctrl maps onto the tuning gate vg2 with a slope of about 0.86 (tune_clamp),
-between two clamps that follow the replica gate vg1o. At vctrl = 0 V the mirror gain K sits at its
-low clamp, n UT ln N below vg1o from a density-ratio replica (N about 3800), and at vctrl = vdd at
-its high clamp, K = 1. Both ends of the range are therefore reached at every corner by driving
-vctrl to a rail. The frequency at a given vctrl in between moves with the corner and the
-temperature (the 100 kHz setting lies between 0.61 and 0.67 V over the corners), so the host sets
-vctrl from the frequency that it measures.
+The control voltage vctrl sets the tuning gate vg2 through a buffer, between two clamps that follow
+the replica gate vg1o. Over the middle of the span between the clamps vg2 moves 0.86 mV for each mV
+of vctrl (tune_clamp at the four crossings of `make crossings`, schematic of cauvo_bias and
+cauvo_tune). At vctrl = 0 V the mirror gain K sits at its low clamp, n UT ln N below vg1o from a
+density-ratio replica (N about 3800), and at vctrl = vdd at its high clamp, K = 1. Both ends of the
+range are therefore reached at every corner by driving vctrl to a rail. The frequency at a given
+vctrl in between moves with the corner and the temperature, so the host sets vctrl from the
+frequency that it measures. The 100 kHz setting lies at 0.614 V (ff_hot), 0.642 V (tt) and 0.666 V
+(ss_cold), as found by thd_100k in the CI run described under Results, on the extracted core.
 
 | vctrl | tt | ss_cold | ff_hot | Under mismatch, ss_cold and ff_hot |
 |---|---|---|---|---|
@@ -130,13 +132,17 @@ fault that must move a figure of the model, and the datasheet are not built yet.
 second cut are missed, each with its best figure there.
 
 - The amplitude lies at 82 to 370 mV over the corners, settings and mismatch samples instead of
-  85 to 160 mV. At ff_hot the net conductance of node I reaches -10% of gm, and gmp settles deep
-  in its compression. Every THD row is met with it.
+  85 to 160 mV (tune_low, tune_high and the THD testbenches in the CI run, extracted core; 370 mV
+  also at one crossing of `make crossings`). At ff_hot the net conductance of node I reaches -10%
+  of gm (loop_balance in `make review`), and gmp settles deep in its compression. Every THD row is
+  met with it.
 - At the negative peak the mirror output stack is 121 mV short of 4 UT + 20 mV at the top of the
-  range at ff_hot, and 0.2 mV short at ss_cold.
-- The mirror loop at Iss/2 and K = 1 reaches 31.7 MHz at tt, short of 40 MHz.
-- The mirror loop holds 54.7 degrees at its greatest current at one crossing outside the corners
-  (ss, 1.62 V, 0 C, low resistors and capacitors).
+  range at ff_hot, and 0.2 mV short at ss_cold (`make headroom`, extracted core).
+- The mirror loop at Iss/2 and K = 1 reaches 31.7 MHz at tt, short of 40 MHz (mirror_loop in the
+  CI run, schematic of the mirror).
+- The mirror loop holds 54.7 degrees at its greatest current at one crossing outside the corners,
+  ss at 1.62 V and 0 C with low resistors and capacitors (mirror_loop in `make crossings`,
+  schematic of the mirror).
 
 Noise of the outputs is not characterised.
 
@@ -155,7 +161,7 @@ and plots both outputs:
 
 ![Outputs at the 100 kHz setting, extracted core, tt](doc/vco_100k_tt.png)
 
-The drawn core, 72.8 um by 151.1 um, from `layout/cauvo_ota.tcl`:
+The drawn core, 72.8 um by 151.1 um as `make layout` reports it, from `layout/cauvo_ota.tcl`:
 
 ![Layout of cauvo_ota](doc/cauvo_ota_layout.png)
 

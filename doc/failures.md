@@ -132,6 +132,12 @@ and -41.0 dBc at 100 kHz. The spread of the net over the corners (-4.4% at ss_co
 ff_hot) comes from the ratio of the pair currents to the loss resistor, and a low-pass reference
 for gmp, which would remove the offset that forced the seventh unit, is the next step.
 
+**Mirror margin at a crossing, open.** The 0.4 pF compensation with its 10 kohm zero holds 58.3
+degrees at ss_cold, but at ss with low resistors and capacitors (1.62 V, 0 C) the loop keeps 54.7
+degrees at its greatest current (``make crossings``). Low resistors and capacitors put the zero of
+Cc and Rz at a higher frequency, which is the likely cause. It was not analysed further, and the
+design was not changed for it.
+
 **Linear range testbench on the real bias.** With the outputs held at vcm itself, the output
 currents of five transconductors flowed into the reference string and bent every curve, and the
 ranges read 42 to 51 mV. The outputs and inputs now sit on a buffered copy of vcm. The search for
