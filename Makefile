@@ -10,11 +10,11 @@ CONFIG := signoff/cauvo.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl venv vco check test signoff pending headroom review crossings thd-mismatch layout clean
+.PHONY: all build netlists rtl model venv vco check test signoff pending headroom review crossings thd-mismatch model-records wakeup-plot noise layout clean
 
 all: build
 
-build: venv netlists rtl layout
+build: venv netlists rtl model layout
 
 # Python tools
 venv: $(VENV)/.done
@@ -42,6 +42,13 @@ build/rtl/cauvo_sequencer.v: rtl/cauvo_sequencer.sv flow/synth.tcl
 
 build/rtl/cauvo_sequencer.spice: build/rtl/cauvo_sequencer.v flow/netlist_spice.py
 	$(PYTHON) flow/netlist_spice.py $< $@
+
+# Verilog-A model
+model: build/model/cauvo_vco_model.osdi
+
+build/model/cauvo_vco_model.osdi: model/cauvo_vco_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Drawn OTA core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -100,6 +107,24 @@ crossings: build
 
 thd-mismatch: build
 	signoff sim $(CONFIG) thd_100k --corner tt --samples 8 --out build/review/thd_100k-mismatch
+
+# Model records: tuning curve, long spectra and wake-up at three corners, with their plots
+model-records: build
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(REVIEW) model_records --corner $$corner --samples 0 --out build/review/model_records-$$corner || exit 1; \
+	done
+	$(PY) -m measure.datasheet_plots records build/review doc
+
+# Output noise of one integrator, an estimate from .noise
+noise: build
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(REVIEW) integrator_noise --corner $$corner --samples 0 --out build/review/integrator_noise-$$corner || exit 1; \
+	done
+
+# Wake-up waveform of the transistor macro at tt, for the datasheet
+wakeup-plot: build
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --out build/review/wakeup-tt
+	$(PY) -m measure.datasheet_plots wakeup build/review/wakeup-tt/spec/wakeup/tt/wakeup.txt doc/wakeup_100k_tt.png
 
 clean:
 	rm -rf build

@@ -59,10 +59,10 @@ First review
    * - The exponential law bends by up to 25% over the range, so a model anchored at K = 1 misses.
      - moderate
      - The model's tuning law is fitted from a block sweep over the whole range.
-     - ``model`` at both ends and the middle of vctrl (not built yet).
+     - ``model`` at vctrl = 0, the middle of the tuning step and vdd, at every corner.
    * - The CI budget left out the planted faults.
      - moderate
-     - Faults are aimed at short benches (mirror_loop, tune_high, the layout's LVS,
+     - Faults are aimed at short benches (mirror_loop, tune_low, the layout's LVS,
        sequencer_tb).
      - The CPU time of a whole ``signoff run``, recorded in the README.
 
@@ -179,8 +179,9 @@ were taken into the second cut.
      - ``make thd-mismatch``.
    * - The model misses gmp's quadrature current.
      - moderate
-     - The model holds a lag on each transconductor.
-     - ``model`` (not built yet).
+     - The model holds a lag on each transconductor, fitted as tau + tau_k / K from the block AC
+       runs.
+     - ``model``.
    * - The sustain test misjudges slowly settling rings.
      - serious
      - Runs double up to 320 cycles until the envelope changes by less than 0.5% over ten.

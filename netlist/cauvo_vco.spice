@@ -17,7 +17,7 @@ xgmo2 vcm out_i out_q vg1o vg2 vg2c vrefm vbp vdda vss cauvo_ota
 xgmp out_i vcm out_i vg1o vg2 vg2c vrefm vbp vbpl vdda vss cauvo_gmp
 
 * Integrating capacitors, 3 x 0.378 pF each, top plate on the signal side
-xrzi out_i ci vss sky130_fd_pr__res_high_po_0p35 l=17    $ 21 kohm, offsets the lag of the extracted core at the top
+xrzi out_i ci vss sky130_fd_pr__res_high_po_0p35 l=17    $ 17.9 kohm at tt, offsets the lag of the extracted core at the top
 xci1 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 xci2 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 xci3 ci vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6

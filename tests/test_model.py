@@ -1,0 +1,192 @@
+"""Model fits and records"""
+
+import json
+import math
+import re
+
+import numpy as np
+import pytest
+
+from measure import model
+from measure.datasheet_plots import load_records
+from measure.datasheet_table import BEGIN, END, load_values, rewrite, table
+from measure.model import (Parameters, control_points, fit_gain, fit_lag, fit_limited, fit_node, fit_tuning, limited,
+                           mirror_gain, phase_at, tuning_step, worst_error)
+from measure.waves import MeasureError
+
+LAW = (0.74, 1.05, -0.009, -0.313, 0.058, 0.106)
+
+
+def test_tuning_fit_recovers_a_known_law():
+    controls = np.arange(0.0, 1.8001, 0.01)
+    steps = tuning_step(controls, *LAW)
+    found, misfit = fit_tuning(controls, steps)
+    print(f"tuning law {np.round(found, 4)}, misfit {1e3 * misfit:.4f} mV")
+    assert misfit < 1e-4
+    assert tuning_step(0.0, *found) == pytest.approx(tuning_step(0.0, *LAW), abs=1e-4)
+    assert tuning_step(1.8, *found) == pytest.approx(tuning_step(1.8, *LAW), abs=1e-4)
+
+
+def test_tuning_law_clamps_and_rises():
+    steps = tuning_step(np.array([0.0, 0.3, 0.6, 0.9, 1.5, 1.8]), *LAW)
+    assert np.all(np.diff(steps) > 0)
+    assert LAW[3] < steps[0] < LAW[3] + 0.01
+    assert steps[-1] - steps[-2] < 1e-4
+    assert abs(steps[-1]) < 0.01
+
+
+def test_tuning_fit_refuses_a_flat_step():
+    controls = np.arange(0.0, 1.8001, 0.01)
+    with pytest.raises(MeasureError):
+        fit_tuning(controls, np.full_like(controls, -0.1))
+
+
+def test_mirror_gain_is_exponential_in_weak_inversion():
+    gain = mirror_gain(np.array([0.0, -0.1]), 0.036, 1e-4)
+    assert gain[0] == pytest.approx(1.0)
+    assert gain[1] == pytest.approx(math.exp(-0.1 / 0.036), rel=0.01)
+
+
+def test_gain_fit_recovers_gm0_and_slope():
+    steps = np.linspace(-0.31, 0.0, 13)
+    gains = 13.8e-6 * mirror_gain(steps, 0.0363, 0.17)
+    gm0, n_ut, ic_m1 = fit_gain(steps, gains)
+    print(f"gm0 {1e6 * gm0:.3f} uS, n UT {1e3 * n_ut:.2f} mV, IC {ic_m1:.3f}")
+    assert gm0 == pytest.approx(13.8e-6, rel=1e-3)
+    assert n_ut == pytest.approx(0.0363, rel=1e-3)
+    assert ic_m1 == pytest.approx(0.17, rel=0.02)
+
+
+def test_gain_fit_refuses_a_negative_transconductance():
+    with pytest.raises(MeasureError):
+        fit_gain([-0.2, -0.1, 0.0], [1e-8, -1e-7, 1e-5])
+
+
+def test_lag_fit_recovers_both_terms():
+    gains = np.geomspace(3e-4, 1.0, 9)
+    omegas = 2 * np.pi * 1.5e6 * gains
+    phases = -np.arctan(omegas * (14e-9 + 2.5e-9 / gains))
+    tau, tau_k = fit_lag(gains, omegas, phases)
+    assert tau == pytest.approx(14e-9, rel=1e-3)
+    assert tau_k == pytest.approx(2.5e-9, rel=1e-3)
+
+
+def test_lag_fit_needs_three_points():
+    with pytest.raises(MeasureError):
+        fit_lag([1.0, 0.1, 0.01], [1e7, 1e6, 1e5], [-0.1, float("nan"), float("nan")])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_limited_fit_recovers_sign_and_limit(sign):
+    inputs = np.linspace(-0.6, 0.6, 241)
+    currents = sign * limited(inputs, 2.3e-6, 0.96e-6, 0.39) + 5e-9
+    g, i_max, c, misfit = fit_limited(inputs, currents)
+    assert g == pytest.approx(sign * 2.3e-6, rel=1e-3)
+    assert i_max == pytest.approx(sign * 0.96e-6, rel=1e-3)
+    assert c == pytest.approx(0.39, rel=1e-2)
+    assert misfit < 1e-4
+
+
+def test_limited_fit_refuses_a_falling_transfer_with_a_given_slope():
+    inputs = np.linspace(-0.6, 0.6, 241)
+    with pytest.raises(MeasureError):
+        fit_limited(inputs, np.zeros_like(inputs), slope=1e-5)
+
+
+def test_node_fit_recovers_the_capacitors():
+    omegas = 2 * np.pi * np.geomspace(1e3, 3e7, 60)
+    admittances = 1e-10 + 1j * omegas * 0.35e-12 + 1j * omegas * 1.13e-12 / (1 + 1j * omegas * 21e3 * 1.13e-12)
+    (g, c_node, c_int, r_z), misfit = fit_node(omegas, admittances)
+    assert c_node == pytest.approx(0.35e-12, rel=1e-3)
+    assert c_int == pytest.approx(1.13e-12, rel=1e-3)
+    assert r_z == pytest.approx(21e3, rel=1e-2)
+
+
+def test_worst_error_in_both_orders():
+    assert worst_error([100.0, 1000.0], [101.0, 970.0]) == pytest.approx(100 * (1000 / 970 - 1))
+    assert worst_error([1000.0, 100.0], [970.0, 101.0]) == pytest.approx(100 * (1000 / 970 - 1))
+    assert worst_error([95.0], [100.0]) == pytest.approx(5.0)
+
+
+def test_worst_error_refuses_a_missing_point():
+    with pytest.raises(MeasureError):
+        worst_error([100.0, 200.0], [100.0])
+
+
+def test_control_points_run_from_rail_to_rail():
+    controls = np.arange(0.0, 1.8001, 0.01)
+    points = control_points(controls, tuning_step(controls, *LAW), 1.8)
+    assert points[0] == 0.0 and points[-1] == 1.8
+    assert np.all(np.diff(points) > 0)
+
+
+def test_phase_outside_the_scale_is_nan():
+    scale = np.geomspace(10, 1e8, 71)
+    values = 1 / (1 + 1j * scale / 1e6)
+    assert phase_at(scale, values, 1e6) == pytest.approx(-math.pi / 4, abs=1e-3)
+    assert math.isnan(phase_at(scale, values, 1.0))
+
+
+def test_card_names_every_parameter():
+    parameters = Parameters(*range(28))
+    card = parameters.card()
+    assert card.startswith(".model cauvo cauvo_vco_model ")
+    assert "v_top=0 " in card and card.endswith("v_cm=27")
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        load_records(tmp_path)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        folder = tmp_path / f"model_records-{corner}" / "spec" / "model_records" / corner
+        folder.mkdir(parents=True)
+        (folder / "records.json").write_text(json.dumps({"corner": corner}) if corner != "ff_hot" else "{not json")
+    with pytest.raises(MeasureError):
+        load_records(tmp_path)
+
+
+def test_model_source_uses_no_events():
+    source = (model.ROOT / "model" / "cauvo_vco_model.va").read_text()
+    for word in ("cross", "above", "timer", "transition", "slew", "idtmod", "absdelay", "last_crossing"):
+        assert not re.search(rf"\b{word}\s*\(", source), word
+    assert "@" not in source
+
+
+# Datasheet table
+
+ROWS = [{"name": "f_low", "figure": "tune_low.f_hz", "max": 1000, "unit": "Hz", "about": "Lowest frequency"},
+        {"name": "pm", "figure": "mirror_loop.pm_deg", "min": 55, "unit": "deg", "about": "Phase margin"},
+        {"name": "model_agreement", "figure": "model.frequency_error_pct", "max": 5, "unit": "%", "about": "Model error"}]
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line},schematic\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_takes_the_worst_in_both_orders(tmp_path, order):
+    lines = ["f_low,tt,463,Hz", "f_low,ss_cold,353,Hz", "f_low,ff_hot,641,Hz", "f_low,ff_hot sample 2,764,Hz",
+             "f_low,ss_cold sample 5,349,Hz", "pm,tt,67.8,deg", "pm,ss_cold,58.3,deg", "pm,ff_hot,61,deg"][::order]
+    text = table(ROWS, load_values(write_values(tmp_path / "values.csv", lines)))
+    print(text)
+    assert "| Lowest frequency | at most 1000 Hz | 463 | 353 | 641 | 764 (ff_hot sample 2) | 236 | extracted core |" in text
+    assert "| Phase margin | at least 55 deg | 67.8 | 58.3 | 61 |  | 3.3 | schematic |" in text
+    assert "| Model error | at most 5 % | not measured |" in text
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        load_values(write_values(tmp_path / "values.csv", ["f_low,tt,4x3,Hz"]))
+    with pytest.raises(MeasureError):
+        load_values(tmp_path / "missing.csv")
+
+
+def test_table_needs_its_markers(tmp_path):
+    document = tmp_path / "datasheet.md"
+    document.write_text("# Cauvo\n\nno markers\n")
+    with pytest.raises(MeasureError):
+        rewrite(document, "| a |")
+    document.write_text(f"# Cauvo\n\n{BEGIN}\nold\n{END}\n\nend\n")
+    rewrite(document, "| new |")
+    assert document.read_text() == f"# Cauvo\n\n{BEGIN}\n| new |\n{END}\n\nend\n"

@@ -52,8 +52,24 @@ section III.
 | cauvo_vco | netlist/cauvo_vco.spice | vctrl out_i out_q sleep preset vdd vss |
 | cauvo_sequencer | rtl/cauvo_sequencer.sv | clk rst_n pd sleep preset ready |
 | cauvo_top | netlist/cauvo_top.spice | vctrl out_i out_q pd clk rst_n ready vdd vss |
+| cauvo_vco_model | model/cauvo_vco_model.va | vctrl out_i out_q vdd vss |
 
-Each output is rated for a capacitive load of 0.2 pF, which every VCO testbench connects.
+Each output is rated for a capacitive load of 0.2 pF, which every VCO testbench connects. The
+[datasheet](doc/datasheet.md) gives the pins, the control law, every figure over the corners, the
+wake-up, the supply currents, a noise estimate and the Verilog-A model.
+
+## Model
+
+`model/cauvo_vco_model.va` is the behavioural view of cauvo_vco, compiled by OpenVAF. It holds
+the tuning law (the step of vg2 below vg1o between two soft clamps, and the mirror gain in the EKV
+form), the two gmo and the pair gmp and loss as tanh limiters with a one-pole lag each, the
+output conductances, Rz, Cint and the node capacitance, and no events. The testbench `model`
+fits its parameters at each corner from block runs of the tuning block (a DC sweep of vctrl),
+the transconductors (AC at 13 control points and transfer ramps, with the real bias and tuning)
+and the integrator nodes of the VCO (AC with both nodes held at vcm), then runs the model and the
+transistor VCO from the preset state at vctrl = 0, the middle of the tuning step and vdd. It
+prints the fitted card and the worst frequency error, model.frequency_error_pct. Nothing is kept
+between runs.
 
 ## Control range
 
@@ -81,8 +97,8 @@ Every figure below comes from the whole `signoff run signoff/cauvo.toml` that `.
 clean clone of this revision's circuits and testbenches. The VCO testbenches simulate
 cauvo_ota as its C-only extraction from the drawn core, with the other leaves netlisted from
 xschem and the levels above from the hand-written SPICE. signoff's own status reads "on the
-schematic" for every row, because the testbenches also hold schematic cells. The block testbenches
-linear_range and mirror_loop simulate the schematic of the OTA and of the mirror. The corners are
+schematic" for every row, because the testbenches also hold schematic cells. linear_range
+simulates the extracted core too, while mirror_loop simulates the schematic of the mirror. The corners are
 tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C,
 low), with eight fixed-seed mismatch samples at ss_cold and ff_hot for the two mismatch rows and
 at tt for the clamp step.
@@ -144,7 +160,7 @@ second cut are missed, each with its best figure there.
   ss at 1.62 V and 0 C with low resistors and capacitors (mirror_loop in `make crossings`,
   schematic of the mirror).
 
-Noise of the outputs is not characterised.
+The output noise of one integrator is an estimate from .noise (`make noise`), in the datasheet.
 
 ## Design review runs
 
@@ -152,7 +168,10 @@ The runs that are too long for CI are make targets, and their results are in [Re
 `make crossings` (each block's shortest testbench at the crossings of the supply, temperature and
 passive ranges), `make headroom` (the room of the mirror output stacks at the negative peak),
 `make review` (oscillation, linear range, mirror step, loop balance and the wake-up at the 1 MHz
-setting) and `make thd-mismatch` (thd_100k over eight mismatch samples at tt). The findings of the
+setting), `make thd-mismatch` (thd_100k over eight mismatch samples at tt), `make model-records`
+(the model's tuning curve, long spectra and wake-up at three corners, with the datasheet's plots),
+`make noise` (the integrator noise estimate) and `make wakeup-plot` (the datasheet's wake-up
+waveform). The findings of the
 design review, with their fixes and the run that covers each, are in [Design review](doc/design_review.rst),
 and every failed attempt is in [Design failures](doc/failures.md).
 
@@ -167,7 +186,7 @@ The drawn core, 72.8 um by 151.1 um as `make layout` reports it, from `layout/ca
 
 ## Using the project
 
-The project needs these tools on the PATH: ngspice, xschem, Yosys, Icarus Verilog,
+The project needs these tools on the PATH: ngspice, OpenVAF, xschem, Yosys, Icarus Verilog,
 OpenROAD with its flow scripts, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. It also
 needs `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
 signed off. Python packages (numpy, scipy, matplotlib, pytest) are installed into a virtual
@@ -178,7 +197,8 @@ environment under `build/` by the first `make`.
 | `make vco` | The main job: builds everything and runs the VCO at the 100 kHz setting at the typical corner, writing `build/vco.png` with both outputs. |
 | `make check` | Runs the tests: pytest on the measurement package, the open items of `signoff/pending`, and `signoff run` whole on `signoff/cauvo.toml` and `signoff/cauvo_ota.toml`. |
 
-`make layout` draws the core into `build/layout/cauvo_ota.gds`, and
+`make layout` draws the core into `build/layout/cauvo_ota.gds`, `make model` compiles the
+Verilog-A model into `build/model/cauvo_vco_model.osdi` (a compile error fails the build), and
 `signoff sim signoff/cauvo.toml BENCH --corner tt` runs one testbench at one corner.
 
 Everything that is built goes under `build/`. CI runs `.ci/run`, which calls `make check`.

@@ -105,8 +105,10 @@ mirror is back at L = 1 W = 4, and the M2 cascodes alone bring the output conduc
 1 MHz, and the old Rz of 24 kohm over-compensated it: the net conductance at the top was +10% of
 gm, and the oscillation died at the top and at 100 kHz. Rz was cut to 7.4 kohm on the schematic.
 The extracted core lags more (about 17 fF couple D1 to S past the Cc zero), and with 7.4 kohm the
-amplitude at the 1 MHz setting reached 353 mV and THD -27.5 dBc. Rz went to 17 kohm, and to 21 kohm
-once the wider mirror compensation slowed the loop (296 mV at the 1 MHz setting with 17 kohm).
+amplitude at the 1 MHz setting reached 353 mV and THD -27.5 dBc. Rz went to 17 kohm, and to a
+longer res_high_po_0p35 of l = 17 um once the wider mirror compensation slowed the loop (296 mV at
+the 1 MHz setting with 17 kohm). That resistor was taken for 21 kohm, but the model bench's block
+runs and an AC run of the resistor alone give 17.9 kohm at tt.
 
 **Mirror compensation with the real bias.** Cc of 0.14 pF with a 10 kohm zero gave at least 57
 degrees with bench references, but 50 degrees at Iss/20 and the least K once vg1 and vg2 came from
@@ -116,7 +118,7 @@ loop at Iss/2 and K = 1, short of the 40 MHz aimed for.
 **Ratio of gmp to the loss.** gmp and the loss share one pair of mirrors, so only their tail
 counts and resistors set the net. Seven gmp tail units gave 190 mV at 150 kHz, because the lag of
 gmo adds 2 to 3% of gm of negative conductance. Five units left the low clamp at ss_cold lossy
-(+0.8% of gm), and the oscillation decayed there from 31 to 18 mV. Seven units with Rz of 21 kohm
+(+0.8% of gm), and the oscillation decayed there from 31 to 18 mV. Seven units with Rz of l = 17 um
 keep the net between -1% and -7% of gm at every corner and setting on the extracted core.
 
 **Mirror gain at K = 1.** The short units show drain-induced barrier lowering. M1 sits at about
@@ -195,6 +197,29 @@ ceiling. Mixing in part of an NMOS Vgs gives about 1.1 mV/C.
 
 **Unit load in the start-up testbench.** 170 units drawn as W=17 fingers gave only 58% of the
 current of W=2 units, because of narrow-width effects. The load now uses W=2 fingers.
+
+## Model
+
+**Tuning law with two exponential clamps.** The first law put a softplus clamp at both ends of
+the step vg2 - vg1o. The low clamp of the tuning block closes more slowly than an exponential,
+and at tt the fit missed the swept step by up to 1.5 mV, at vctrl = 0. That is 4% of K, and
+the model ran 5.3% above the transistor VCO at vctrl = 0 and 3.0% below it in the middle. A
+hyperbolic low clamp follows the sweep within 0.7 mV at every corner, and the worst error of the
+three points fell to 2.1% (ff_hot).
+
+**Plain tanh for gmo.** A tanh with its small-signal slope at gm0 saturates at gm0 Vl, so a tanh
+that reaches the pair's 3.5 uA compresses gm by 14% at 100 mV, where the degenerated pair is
+still flat. With that limiter the describing function at the running amplitude of 200 mV would
+sit about 14% low, and the frequency with it. Each limiter is now i_max tanh(y + c y^3), whose
+cubic term keeps the slope flat over the linear range, with i_max and c fitted from a transfer
+ramp (gmo fits within 1.5% of its peak current).
+
+**Amplitude of the model, open.** The model's amplitude differs from the transistor VCO's by -22%
+to +22% at the compared points. At the top of the range the amplitude rests on the difference of
+the lag of gmo (about 9 degrees at tt) and the lead of Rz (about 10 degrees), and moving Rz from
+17.5 to 21 kohm in the model alone took the amplitude at the top from 165 to 68 mV. The frequency
+error at the top follows the amplitude error through the compression of gmo. The model is used
+for frequency and long records, and the datasheet says so.
 
 ## Sequencer
 

@@ -1,10 +1,10 @@
 # Review runs
 
 These runs are too long for CI and are made by the make targets named below. They ran on the
-final second cut (mirror compensation 0.4 pF with a 10 kohm zero, Rz 21 kohm, seven gmp tail
-units). The VCO testbenches simulate the extracted core with the schematic of the other leaves.
-The block testbenches mirror_loop, mirror_step and linear_range simulate the schematic of the
-mirror and of the OTA, with the real bias and tuning blocks.
+final second cut (mirror compensation 0.4 pF with a 10 kohm zero, Rz of 17.9 kohm at tt, seven
+gmp tail units). The VCO testbenches and linear_range simulate the extracted core with the
+schematic of the other leaves. The block testbenches mirror_loop and mirror_step simulate the
+schematic of the mirror, with the real bias and tuning blocks.
 
 ## Corner crossings (`make crossings`)
 
@@ -75,3 +75,54 @@ mismatch rows are met with it, and the narrower window is open.
 
 CI runs tune_low and tune_high on eight fixed-seed mismatch samples at ss_cold and ff_hot for the
 rows f_low_mismatch and f_high_mismatch. Their figures are in the README.
+
+## Model records (`make model-records`)
+
+At each corner the model_records testbench runs the model bench (block runs, fit, and the model
+against the transistor VCO with the extracted core at three control points), then the model
+alone: the tuning curve from vctrl = 0 to vdd in 25 mV steps, spectra of 128 cycles once the
+envelope has settled within 0.5% over ten cycles, and the envelope from the preset state at the
+100 kHz setting. The three corners took 958 s of wall time on one core, and the plots in the
+datasheet come from this run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model against transistors, vctrl = 0, % | -0.77 | -1.20 | -0.41 |
+| Model against transistors, middle of the step, % | -0.67 | -0.58 | -1.07 |
+| Model against transistors, vctrl = vdd, % | +1.06 | +0.76 | +2.12 |
+| Transistor frequency at vctrl = 0, middle, vdd | 463 Hz, 30.4 kHz, 1.450 MHz | 354 Hz, 24.0 kHz, 1.168 MHz | 642 Hz, 39.9 kHz, 1.805 MHz |
+| Model amplitude against transistor amplitude at the same points, mV | 202/174, 201/216, 166/207 | 165/135, 164/175, 116/148 | 247/208, 247/260, 246/288 |
+| Misfit of the tuning law to the swept step, mV | 0.54 | 0.67 | 0.62 |
+| Misfit of the whole law to gm at 13 points, % | 1.5 | 2.0 | 1.5 |
+| Model THD, 1 kHz to 1 MHz, dBc | -42.7 to -44.3 | -44.2 to -48.3 | -41.5 to -42.0 |
+| Model amplitude, 1 kHz to 1 MHz, mV | 203 to 177 | 167 to 123 | 248 to 245 |
+| Model amplitude error 200 us after the release at 100 kHz, % | 0.13 | 0.20 | 0.08 |
+
+Every model spectrum came from a run of 400 cycles whose envelope had settled within 0.5% over
+ten cycles at its end, and its last 128 cycles were analysed. The model's THD
+holds only the odd harmonics of its limiters, and its amplitude is not held to better than about
+22% (see Design failures). The fitted cards are printed by the testbench and written to
+`cauvo_vco_model.card` in each run folder.
+
+## Planted fault on the tuning block
+
+The fault `tests/faults/tune_ratio_units.patch` gives the second density-ratio stage of the
+tuning block 4 output units instead of 14. Run by hand on a patched copy at ss_cold, tune_low
+gave 1257 Hz against 354 Hz, so the row f_low fails, and the model's fitted low clamp step_low
+moved from -286.6 mV to -244.1 mV (the tuning sweep and fit of the model bench on the patched
+copy). CI plants it at every corner.
+
+## Output noise estimate (`make noise`)
+
+.noise of gmo1 closed as a follower on node I, with the integrating branch, the rated load, the
+inputs of gmo2 and gmp and the real bias and tuning, extracted core. The output noise is
+integrated from 10 Hz to ten times the pole.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Noise at vctrl = 0, uV rms (pole, Hz) | 319 (438) | 294 (340) | 364 (593) |
+| Noise with the pole at 30 kHz, uV rms | 394 | 397 | 422 |
+| Noise at vctrl = vdd, uV rms (pole, MHz) | 606 (1.380) | 597 (1.120) | 655 (1.725) |
+| Excess over kT/C of 1.45 pF, low, middle, top | 36, 54, 129 | 33, 61, 137 | 41, 55, 131 |
+| Rz share at the top, uV rms | 42.5 | 38.8 | 45.8 |
+

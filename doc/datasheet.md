@@ -1,0 +1,213 @@
+# Cauvo datasheet
+
+Cauvo is a quadrature sinusoidal VCO for bio-impedance spectroscopy on SKY130. One control
+voltage sweeps it from below 1 kHz to above 1 MHz, and it gives a sine (out_i) and a cosine
+(out_q) about a common mode near 0.64 V. Two OTA-C integrators in a loop set the frequency, and a
+third transconductor (gmp) against a designed loss sustains and limits the amplitude. Each OTA
+keeps its tail current fixed and is tuned by exponential current mirrors in weak inversion, so
+its linear input range, and with it the distortion, stays flat over the range. Between
+measurement bursts the macro gates its own analog supply and wakes from a preset integrator
+state.
+
+```
+  pd, clk, rst_n --> sequencer --sleep--> supply header --> bias --> vcm, vpre, vg1o
+                               --preset-> I held at vpre, Q held at vcm
+                               --ready
+  vctrl --> tuning block --> vg2 (clamped between vg1o - n UT ln N and vg1o)
+
+        +--> gmo1 (inp Q, inn vcm) --> I --+-- Rz -- Cint        out_i
+        |                                  +<-- gmp and loss (inp I)
+        +--- Q <-- gmo2 (inp vcm, inn I) <-+
+             +-- Rz -- Cint                                       out_q
+```
+
+Every figure below names the run that made it and its view. "Extracted core" means that the OTA
+core (cauvo_ota) is simulated as its C-only extraction from the drawn layout, with the other
+blocks netlisted from their schematics. "Schematic" means the schematic alone, and "model" means
+the Verilog-A model with its parameters fitted at that corner. "The CI run" is the whole
+`signoff run signoff/cauvo.toml` that `.ci/run` made on a clean clone of this revision.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vctrl | input, analog | 0 V to vdd | Frequency control. Both rails are valid and give the ends of the range. |
+| out_i | output, analog | about 0.6 to 0.7 V, 82 to 370 mV peak | Sine output, rated for 0.2 pF |
+| out_q | output, analog | as out_i | Cosine output, 90 degrees behind out_i, rated for 0.2 pF |
+| pd | input, digital | vdd logic | Power-down request, active high. It gates the analog supply at once. |
+| clk | input, digital | vdd logic | Always-on clock, 32.768 kHz, which times the wake-up |
+| rst_n | input, digital | vdd logic | Reset, active low. Low holds the macro powered down. |
+| ready | output, digital | vdd logic | High once the preset is released and the oscillation runs |
+| vdd | supply | 1.62 to 1.98 V | Supply |
+| vss | supply | 0 V | Ground |
+
+The outputs have no buffer. Each one drives its load directly from an integrator node, so the
+load adds to the integrating capacitance and lowers the frequency. The figures hold for 0.2 pF
+on each output.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Load on out_i and out_q | 0.2 pF each |
+| Clock | 32.768 kHz |
+| Corners simulated | tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, low) |
+
+## Control law
+
+The tuning block maps vctrl onto the mirror gate vg2 between two clamps that follow the replica
+gate vg1o, and the mirror gain K sets the transconductance of every OTA. Near the middle of the
+range the frequency rises about 2.9% for each millivolt of vctrl (a decade in about 80 mV).
+Below about 0.35 V the low clamp holds K near 1/3800, and above about 0.9 V the high clamp holds
+K = 1, so both ends of the range are reached by driving vctrl to a rail at every corner.
+
+![Control law](model_tuning.png)
+
+The curves come from the model at each corner and the circles from the transistor VCO with the
+extracted core, both from `make model-records`. The model's law is
+
+    K = F(x1 + dV / (2 n UT)) / F(x1),   F(x) = ln^2(1 + e^x),   f = K gm0 / (2 pi C)
+
+where dV = vg2 - vg1o follows vctrl between its soft clamps, x1 is set by the inversion
+coefficient of the mirror input device, and C is the integrating capacitance with the node and
+load capacitance. This form follows the measured gain within 2.1% over 13 points of the range at
+every corner, where a plain exponential cannot follow the bend near K = 1 (block runs of the model
+bench in `make model-records`, extracted core).
+
+| vctrl | tt | ss_cold | ff_hot | Under mismatch, ss_cold and ff_hot |
+|---|---|---|---|---|
+| 0 V | 463 Hz | 353 Hz | 641 Hz | 349 to 764 Hz |
+| vdd | 1.449 MHz | 1.168 MHz | 1.803 MHz | 1.119 to 1.996 MHz |
+
+These come from tune_low and tune_high in the CI run, extracted core.
+
+## Setting the frequency
+
+The frequency at a given vctrl moves with the corner and the temperature by up to about 60 mV of
+vctrl (the 100 kHz setting lies at 0.614 V at ff_hot, 0.642 V at tt and 0.666 V at ss_cold, from
+thd_100k in the CI run, extracted core). You should therefore set vctrl from a frequency that you
+measure, for example by counting cycles of out_i through a comparator against clk:
+
+1. Start at the typical setting for the target, read off the control law above.
+2. Measure the frequency f over enough cycles for the resolution that you need.
+3. Move vctrl by (n UT / slope) ln(f_target / f), about 34 mV per e-fold (36.2 mV over a slope of
+   1.05 at tt, 32 mV at ss_cold and 38 mV at ff_hot, from the model bench).
+4. Repeat from step 2 until the error is small enough.
+
+The law is exponential only between the clamps, so a step that lands near a clamp moves the
+frequency less than step 3 predicts, and the loop needs one more step. The amplitude settles
+after a change of K over some tens of cycles (see Wake-up), so measure the distortion only once
+it has settled.
+
+## Figures over the corners
+
+The table is written by `python -m measure.datasheet_table` from the values of the CI run. A
+blank corner cell means that the row runs at fewer corners, and the mismatch column gives the
+worst of the fixed-seed samples. The margin is that of the worst value in the row.
+
+<!-- rows begin -->
+<!-- rows end -->
+
+The two stretch rows gate nothing.
+
+## Distortion and amplitude
+
+The THD rows above come from the transistor VCO with the extracted core, over 30 cycles after 10
+cycles of settling at each setting. Every THD figure lies between -44.6 and -40.1 dBc, and the
+worst is at 1 MHz at ff_hot. Under mismatch, thd_100k over eight samples at
+tt gave -43.8 to -37.6 dBc (`make thd-mismatch`, extracted core).
+
+The model carries the long spectra over the whole range, from 128 cycles after its envelope has
+settled to within 0.5% over ten cycles (`make model-records`):
+
+![THD against frequency, model](model_thd.png)
+
+![Amplitude against frequency, model](model_amplitude.png)
+
+The model's limiters give only odd harmonics. It holds no source of even harmonics (the ripple
+on vg2, the offset of node I, mismatch), so its THD holds only the limiters' part and is not a
+prediction of the transistor THD. Its amplitude differs from the transistor VCO's by -22% to
++22% at the three compared points (model bench in `make model-records`), because the
+amplitude rests on the small difference of gmp, the loss and the excess phase, and the model
+fits each of these within 1 to 2%.
+
+## Wake-up
+
+pd high gates the analog supply at once. When pd falls, the sequencer holds I at vpre and Q at
+vcm for up to two clock periods (at most 61 us), then releases the preset and raises ready. The
+oscillation starts from the preset offset of I, about 120 mV above vcm, and grows to its final
+amplitude.
+
+![Wake-up at 100 kHz, extracted core, tt](wakeup_100k_tt.png)
+
+The waveform comes from the wakeup testbench at tt (`make wakeup-plot`, cauvo_top with the
+sequencer as kit cells, extracted core). 200 us after pd falls the amplitude lies within 1.6%
+to 9.3% of its final value over the corners, the worst at ss_cold (wake_amplitude in the CI run).
+The envelope of the
+model from the preset state is below, with 0.08 to 0.20% left at 200 us after the release
+(`make model-records`).
+
+![Wake-up envelope, model](model_wakeup.png)
+
+## Supply current
+
+| Condition | Current | Run |
+|---|---|---|
+| Running at the 1 MHz setting, tt | 120.2 uA | supply_1m in the CI run, extracted core |
+| Power-down, ff_hot (1.98 V, 70 C) | 3.97 nA | power_down in the CI run, extracted core |
+
+## Output noise
+
+ngspice has no periodic noise analysis, so the output noise of one integrator is an estimate
+from .noise. gmo1 is closed as a follower on node I, with Rz, Cint, the rated load, the inputs of
+gmo2 and gmp, and the real bias and tuning blocks (`make noise`, extracted core). Integrated from
+10 Hz to ten times the pole, it gives:
+
+| Setting | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vctrl = 0, pole near the lowest frequency | 0.32 mV rms | 0.29 mV rms | 0.36 mV rms |
+| Pole at 30 kHz | 0.39 mV rms | 0.40 mV rms | 0.42 mV rms |
+| vctrl = vdd, pole near the highest frequency | 0.61 mV rms | 0.60 mV rms | 0.65 mV rms |
+
+That is 33 to 137 times kT/C of the 1.45 pF node. Up to half of it at the top of the range comes
+from the shared vcm reference and the bias currents, so it appears on out_i and out_q alike. The
+estimate leaves out the large-signal behaviour of the oscillator (the compression of gmp, noise
+folded by the swing, its conversion into phase noise), noise on vctrl and vg2, node Q, the supply
+header, and mismatch.
+
+## Drawn core
+
+The OTA core is drawn as one cell, 72.8 um by 151.1 um (11,000 um2) as `make layout` reports it.
+It holds the degenerated input pair and the weak-inversion mirror pairs in common centroid, with
+dummies and guard rings. The rest of the macro (bias, tuning, gmp, capacitors, power switch and
+sequencer) is not drawn, so the macro has no area figure yet.
+
+![Layout of cauvo_ota](cauvo_ota_layout.png)
+
+## Verilog-A model
+
+`model/cauvo_vco_model.va` has the pins vctrl, out_i, out_q, vdd and vss and compiles with OpenVAF
+(`make model` writes `build/model/cauvo_vco_model.osdi`). It holds the tuning law above, two
+transconductors gmo and the pair gmp and loss, each limited as i_max tanh(y + c y^3) with
+y = g v / i_max and each with a one-pole lag, the output conductances, Rz and Cint, and the node
+capacitance without the load. Its parameters are fitted at each corner by the model bench from
+block runs of the tuning block, the transconductors and the integrator nodes, and the bench
+writes them as a model card (`cauvo_vco_model.card` in its run folder). It uses no events.
+
+At the three control points (vctrl = 0, the middle of the tuning step and vdd) the model agrees
+with the transistor VCO within 1.1% at tt, 1.2% at ss_cold and 2.1% at ff_hot (model bench in
+`make model-records`, against the extracted core). Use it for frequency and for long runs. Do
+not use it for even-order distortion, for the amplitude to better than about 20%, or for
+anything in power-down.
+
+## Not characterised
+
+- Phase noise and jitter, beyond the integrator noise estimate above.
+- Supply rejection, and the response to noise or steps on vctrl.
+- Temperatures outside 0 to 70 C and supplies outside 1.62 to 1.98 V.
+- Loads other than 0.2 pF on each output.
+- The layout of everything but the OTA core, and with it the extracted parasitics of those blocks.
+- Amplitude within the 85 to 160 mV window that the design aimed for. The macro gives 82 to 370 mV
+  over the corners, settings and mismatch samples, and meets every THD row with it.
