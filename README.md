@@ -98,8 +98,8 @@ clean clone of this revision's circuits and testbenches. The VCO testbenches sim
 cauvo_ota as its C-only extraction from the drawn core, with the other leaves netlisted from
 xschem and the levels above from the hand-written SPICE. signoff's own status reads "on the
 schematic" for every row, because the testbenches also hold schematic cells. linear_range
-simulates the extracted core too, while mirror_loop simulates the schematic of the mirror. The corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C,
+simulates the extracted core too, while mirror_loop simulates the schematic of the mirror. The
+corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C,
 low), with eight fixed-seed mismatch samples at ss_cold and ff_hot for the two mismatch rows and
 at tt for the clamp step.
 
@@ -121,7 +121,7 @@ at tt for the clamp step.
 | Quadrature error of the two outputs at the 100 kHz setting | at most 3 | 1.0084 | deg | tt | 1.0084 | 1.0084 | met |
 | Peak output amplitude at the 100 kHz setting | at least 50 | 173 | mV | ss_cold | 173 | 264.44 | met |
 | Time for the bias current to settle within 5% after the supply is switched on | at most 20 | 14.171 | us | ss_cold | 3.9846 | 14.171 | met |
-| Model frequency against the transistor VCO, worst of three control points | at most 5 |  | % |  |  |  | not measured |
+| Model frequency against the transistor VCO, worst of three control points | at most 5 | 2.1189 | % | ff_hot | 1.0637 | 2.1189 | met |
 | Failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -133,19 +133,21 @@ at tt for the clamp step.
 | Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 | 147.4 | mV | ss_cold | 147.4 | 289.7 | met |
 | Spread (sigma) of the low clamp step vg2 - vg1o under mismatch | at most 5 | 3.481 | mV | tt, sigma of 8 samples | 3.481 | 3.481 | met |
 
-The model row is not measured because the Verilog-A model is not built yet. The two stretch rows
-gate nothing. Both planted circuit faults were caught. `signoff run signoff/cauvo_ota.toml` gave
-SIGNOFF PASS: DRC and LVS clean, the C-only extraction, the linear range of the drawn core over
-three decades of gm, and the planted layout fault caught. The run on `signoff/cauvo.toml` ends
-SIGNOFF OPEN, with the model row as its only open item.
+The model row compares the Verilog-A model, fitted at each corner, with the transistor VCO on
+the extracted core. The two stretch rows gate nothing. The three planted faults of this
+configuration were caught: two in circuits, among them the slip in the tuning block's unit count
+that moves the model's low clamp, and one in the logic.
+`signoff run signoff/cauvo_ota.toml` gave SIGNOFF PASS: DRC and LVS clean, the C-only extraction,
+the linear range of the drawn core over three decades of gm, and the planted layout fault caught.
+The run on `signoff/cauvo.toml` gave SIGNOFF PASS too.
 
-The whole CI run took 1427 s of wall time and 173 CPU minutes on eight cores.
+The whole CI run took 1689 s of wall time and 193 CPU minutes on eight cores.
 
 ### Open items
 
-`signoff/pending` lists what is still open. The Verilog-A model, its agreement row, the planted
-fault that must move a figure of the model, and the datasheet are not built yet. Four aims of the
-second cut are missed, each with its best figure there.
+No row of the specification is open. `signoff/pending` lists four aims of the second cut that are
+missed, each with its best figure there. Because that list is not empty, `signoff run --release`
+has not been run.
 
 - The amplitude lies at 82 to 370 mV over the corners, settings and mismatch samples instead of
   85 to 160 mV (tune_low, tune_high and the THD testbenches in the CI run, extracted core; 370 mV

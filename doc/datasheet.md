@@ -108,6 +108,35 @@ blank corner cell means that the row runs at fewer corners, and the mismatch col
 worst of the fixed-seed samples. The margin is that of the worst value in the row.
 
 <!-- rows begin -->
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | Margin | View |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, control voltage at its low end | at most 1000 Hz | 462.8 | 353.5 | 641 |  | 359 | extracted core |
+| Highest frequency, control voltage at its high end | at least 1e6 Hz | 1.449e6 | 1.168e6 | 1.803e6 |  | 1.677e5 | extracted core |
+| Lowest frequency under mismatch, at both extreme corners | at most 1000 Hz |  |  |  | 763.8 (ff_hot sample 2) | 236.2 | extracted core |
+| Highest frequency under mismatch, at both extreme corners | at least 1e6 Hz |  |  |  | 1.119e6 (ss_cold sample 5) | 1.193e5 | extracted core |
+| THD at 1 kHz | at most -35 dBc | -42.67 | -44.11 | -41.89 |  | 6.891 | extracted core |
+| THD at 100 kHz | at most -35 dBc | -42.36 | -44.57 | -41.04 |  | 6.035 | extracted core |
+| THD at 1 MHz | at most -35 dBc | -41.14 | -43.28 | -40.08 |  | 5.079 | extracted core |
+| Change of the OTA's linear input range over three decades of gm | at most 20 % | 9.325 | 9.326 | 9.284 |  | 10.67 | extracted core |
+| Mirror input loop phase margin at minimum input current | at least 55 deg | 65.04 | 58.86 | 90.95 |  | 3.862 | schematic |
+| Mirror input loop phase margin at maximum input current | at least 55 deg | 60.71 | 58.25 | 67.78 |  | 3.252 | schematic |
+| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 % | 4.542 | 9.311 | 1.567 |  | 0.6887 | extracted core |
+| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 nA | 1.558 | 1.141 | 3.971 |  | 96.03 | extracted core |
+| Supply current at the 1 MHz setting | at most 140 uA | 120.2 |  |  |  | 19.82 | extracted core |
+| Quadrature error of the two outputs at the 100 kHz setting | at most 3 deg | 1.008 |  |  |  | 1.992 | extracted core |
+| Peak output amplitude at the 100 kHz setting | at least 50 mV | 219.2 | 173 | 264.4 |  | 123 | extracted core |
+| Time for the bias current to settle within 5% after the supply is switched on | at most 20 us | 7.85 | 14.17 | 3.985 |  | 5.829 | schematic |
+| Model frequency against the transistor VCO, worst of three control points | at most 5 % | 1.064 | 1.198 | 2.119 |  | 2.881 | model against the extracted core |
+| Failed checks of the sequencer's self-checking bench | at most 0 | 0 |  |  |  | 0 | RTL |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  |  |  | 0 | RTL |
+| Violations left after routing | at most 0 | 0 |  |  |  | 0 | routed gates |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 9.064 |  |  |  | 9.064 | routed gates |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.2445 |  |  |  | 0.2445 | routed gates |
+| THD at 10 kHz (stretch) | at most -45 dBc (stretch) | -41.65 | -42.78 | -41.32 |  | -3.677 | extracted core |
+| Lowest frequency at typical (stretch) | at most 100 Hz (stretch) | 462.8 |  |  |  | -362.8 | extracted core |
+| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 mV | 176.2 | 137.3 | 209.7 |  | 112.3 | extracted core |
+| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 mV | 210 | 147.4 | 289.7 |  | 122.4 | extracted core |
+| Spread (sigma) of the low clamp step vg2 - vg1o under mismatch | at most 5 mV |  |  |  | 3.481 (tt, sigma of 8 samples) | 1.519 | schematic |
 <!-- rows end -->
 
 The two stretch rows gate nothing.
