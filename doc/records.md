@@ -110,7 +110,7 @@ The fault `tests/faults/tune_ratio_units.patch` gives the second density-ratio s
 tuning block 4 output units instead of 14. Run by hand on a patched copy at ss_cold, tune_low
 gave 1257 Hz against 354 Hz, so the row f_low fails, and the model's fitted low clamp step_low
 moved from -286.6 mV to -244.1 mV (the tuning sweep and fit of the model bench on the patched
-copy). CI plants it at every corner.
+copy). In the CI run it gave 1257 to 2228 Hz over the three corners, all above the limit.
 
 ## Output noise estimate (`make noise`)
 
