@@ -103,6 +103,12 @@ def gain_at(parameters, vctrl):
     return mirror_gain(step, p.n_ut, p.ic_m1)
 
 
+def expected_frequency(parameters, vctrl):
+    """K gm0 / (2 pi C) of node I with the rated load, which sizes the runs."""
+    p = parameters
+    return p.gm0 * float(gain_at(p, vctrl)) / (2 * np.pi * (p.c_int + p.c_node_i + LOAD_FARAD))
+
+
 # Fits
 
 def fit_tuning(controls, steps):
@@ -413,12 +419,17 @@ def model_deck(corner, parameters, title, vctrl, analysis, saved, start):
         ".endc", ".end", ""])
 
 
+def model_run(corner, parameters, title, vctrl, expected, cycles, start, saved="v(out_i)"):
+    """The model's saved vectors over `cycles` cycles of `expected` from the preset state."""
+    stop = float(f"{cycles / expected:.6g}")
+    step = 1 / (expected * STEPS_PER_CYCLE)
+    deck = model_deck(corner, parameters, title, vctrl, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", saved, start)
+    return read_wrdata(simulate(corner, title, deck), len(saved.split()), stop=stop)
+
+
 def model_frequency(corner, parameters, title, vctrl, expected, start):
     """Frequency and amplitude of the model over the compared cycles, after the settling cycles."""
-    stop = float(f"{(SETTLE_CYCLES + COMPARED_CYCLES + 2) / expected:.6g}")
-    step = 1 / (expected * STEPS_PER_CYCLE)
-    deck = model_deck(corner, parameters, title, vctrl, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", "v(out_i)", start)
-    scale, (values,) = read_wrdata(simulate(corner, title, deck), 1, stop=stop)
+    scale, (values,) = model_run(corner, parameters, title, vctrl, expected, SETTLE_CYCLES + COMPARED_CYCLES + 2, start)
     return compared(scale, values, 0.0, expected)
 
 
@@ -449,12 +460,12 @@ def bench_check(corner, fitted=None):
     """Fit the card, then compare the model and the transistor VCO at three control points."""
     parameters, quality, blocks = fitted or fit_card(corner)
     (corner.folder / "cauvo_vco_model.card").write_text(parameters.card() + "\n")
-    middle = float(np.interp(0.5, [0.0, 1.0], [blocks["steps"][0], blocks["steps"][-1]]))
+    middle = (blocks["steps"][0] + blocks["steps"][-1]) / 2
     controls = [0.0, float(np.interp(middle, blocks["steps"], blocks["controls"])), corner.vdd]
     start = (blocks["vpre"], parameters.v_cm)
     model_hz, transistor_hz, figures = [], [], {}
     for name, vctrl in zip(("low", "middle", "high"), controls):
-        expected = parameters.gm0 * float(gain_at(parameters, vctrl)) / (2 * np.pi * (parameters.c_int + parameters.c_node_i + LOAD_FARAD))
+        expected = expected_frequency(parameters, vctrl)
         say(f"{corner.name}: model at vctrl = {vctrl:.4f} V")
         f_model, a_model = model_frequency(corner, parameters, f"model_{name}", vctrl, expected, start)
         say(f"{corner.name}: model {f_model:.5g} Hz, {1e3 * a_model:.1f} mV; transistor VCO next")
@@ -479,21 +490,13 @@ SETTLE_LIMIT = 1600
 WAKE_TARGET, WAKE_SPAN, WAKE_LATER = 1e5, 300e-6, 200e-6
 
 
-def model_run(corner, parameters, title, vctrl, expected, cycles, start, saved="v(out_i)"):
-    """The model's saved vectors over `cycles` cycles of `expected` from the preset state."""
-    stop = float(f"{cycles / expected:.6g}")
-    step = 1 / (expected * STEPS_PER_CYCLE)
-    deck = model_deck(corner, parameters, title, vctrl, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", saved, start)
-    return read_wrdata(simulate(corner, title, deck), len(saved.split()), stop=stop)
-
-
 def curve(corner, parameters, start):
     """(vctrl, f) of the model from 0 to vdd."""
     controls = np.round(np.arange(0.0, corner.vdd + CURVE_STEP / 2, CURVE_STEP), 4)
     controls[-1] = corner.vdd
     hertz = []
     for index, vctrl in enumerate(controls):
-        expected = parameters.gm0 * float(gain_at(parameters, vctrl)) / (2 * np.pi * (parameters.c_int + parameters.c_node_i + LOAD_FARAD))
+        expected = expected_frequency(parameters, vctrl)
         hertz.append(model_frequency(corner, parameters, f"curve{index}", float(vctrl), expected, start)[0])
     return controls, np.asarray(hertz)
 
@@ -522,7 +525,7 @@ def settled_spectrum(corner, parameters, title, vctrl, expected, start):
 
 def wake_envelope(corner, parameters, vctrl, start):
     """(times, half swings) of out_i from the preset state, and the amplitude error WAKE_LATER after the release."""
-    expected = parameters.gm0 * float(gain_at(parameters, vctrl)) / (2 * np.pi * (parameters.c_int + parameters.c_node_i + LOAD_FARAD))
+    expected = expected_frequency(parameters, vctrl)
     cycles = WAKE_SPAN * expected
     scale, (values,) = model_run(corner, parameters, "wake", vctrl, expected, cycles, start)
     crossings = rising_crossings(scale, values, level=parameters.v_cm, hysteresis=0.05)
