@@ -32,7 +32,7 @@ the Verilog-A model with its parameters fitted at that corner. "The CI run" is t
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vctrl | input, analog | 0 V to vdd | Frequency control. Both rails are valid and give the ends of the range. |
-| out_i | output, analog | about 0.6 to 0.7 V, 82 to 370 mV peak | Sine output, rated for 0.2 pF |
+| out_i | output, analog | vcm with 82 to 370 mV peak | Sine output, rated for 0.2 pF |
 | out_q | output, analog | as out_i | Cosine output, 90 degrees behind out_i, rated for 0.2 pF |
 | pd | input, digital | vdd logic | Power-down request, active high. It gates the analog supply at once. |
 | clk | input, digital | vdd logic | Always-on clock, 32.768 kHz, which times the wake-up |
@@ -41,7 +41,10 @@ the Verilog-A model with its parameters fitted at that corner. "The CI run" is t
 | vdd | supply | 1.62 to 1.98 V | Supply |
 | vss | supply | 0 V | Ground |
 
-The outputs have no buffer. Each one drives its load directly from an integrator node, so the
+The common mode is vcm, 0.604 V at ss_cold, 0.644 V at tt and 0.689 V at ff_hot (node runs of the
+model bench in `make model-records`, extracted core). The peak amplitude lies at 82 to 370 mV over
+the corners, settings and mismatch samples (tune_low, tune_high and the THD testbenches in the CI
+run, and one crossing of `make crossings`, extracted core). The outputs have no buffer. Each one drives its load directly from an integrator node, so the
 load adds to the integrating capacitance and lowers the frequency. The figures hold for 0.2 pF
 on each output.
 
@@ -59,9 +62,10 @@ on each output.
 
 The tuning block maps vctrl onto the mirror gate vg2 between two clamps that follow the replica
 gate vg1o, and the mirror gain K sets the transconductance of every OTA. Near the middle of the
-range the frequency rises about 2.9% for each millivolt of vctrl (a decade in about 80 mV).
-Below about 0.35 V the low clamp holds K near 1/3800, and above about 0.9 V the high clamp holds
-K = 1, so both ends of the range are reached by driving vctrl to a rail at every corner.
+range the frequency rises about 2.9% for each millivolt of vctrl (a decade in about 80 mV, from
+the card that the model bench fitted at tt in `make model-records`, model). Below about 0.35 V the
+low clamp holds K near 1/3800, and above about 0.9 V the high clamp holds K = 1, so both ends of
+the range are reached by driving vctrl to a rail at every corner (model curves below).
 
 ![Control law](model_tuning.png)
 
@@ -93,7 +97,8 @@ measure, for example by counting cycles of out_i through a comparator against cl
 1. Start at the typical setting for the target, read off the control law above.
 2. Measure the frequency f over enough cycles for the resolution that you need.
 3. Move vctrl by (n UT / slope) ln(f_target / f), about 34 mV per e-fold (36.2 mV over a slope of
-   1.05 at tt, 32 mV at ss_cold and 38 mV at ff_hot, from the model bench).
+   1.05 at tt, 32 mV at ss_cold and 38 mV at ff_hot, from the cards that the model bench fitted
+   in `make model-records`, model).
 4. Repeat from step 2 until the error is small enough.
 
 The law is exponential only between the clamps, so a step that lands near a clamp moves the
@@ -166,7 +171,8 @@ fits each of these within 1 to 2%.
 
 pd high gates the analog supply at once. When pd falls, the sequencer holds I at vpre and Q at
 vcm for up to two clock periods (at most 61 us), then releases the preset and raises ready. The
-oscillation starts from the preset offset of I, about 120 mV above vcm, and grows to its final
+oscillation starts from the preset offset of I, about 120 mV above vcm (vpre - vcm in the node
+runs of the model bench, extracted core), and grows to its final
 amplitude.
 
 ![Wake-up at 100 kHz, extracted core, tt](wakeup_100k_tt.png)
@@ -239,4 +245,4 @@ anything in power-down.
 - Loads other than 0.2 pF on each output.
 - The layout of everything but the OTA core, and with it the extracted parasitics of those blocks.
 - Amplitude within the 85 to 160 mV window that the design aimed for. The macro gives 82 to 370 mV
-  over the corners, settings and mismatch samples, and meets every THD row with it.
+  (see Pins), and meets every THD row with it.

@@ -126,3 +126,14 @@ integrated from 10 Hz to ten times the pole.
 | Excess over kT/C of 1.45 pF, low, middle, top | 36, 54, 129 | 33, 61, 137 | 41, 55, 131 |
 | Rz share at the top, uV rms | 42.5 | 38.8 | 45.8 |
 
+
+## Wake-up waveform (`make wakeup-plot`)
+
+The wakeup testbench at tt (cauvo_top with the sequencer as kit cells, extracted core) released
+the preset 61.0 us after pd fell, and the amplitude 200 us after pd fell lay within 4.54% of its
+settled value, the same as in the CI run. Its waveform is the datasheet's wake-up plot.
+
+## Targets not run again
+
+The circuits did not change with the model, so `make crossings`, `make headroom`, `make review`
+and `make thd-mismatch` were not run again. Their results above come from the final second cut.
