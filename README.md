@@ -141,7 +141,8 @@ that moves the model's low clamp, and one in the logic.
 the linear range of the drawn core over three decades of gm, and the planted layout fault caught.
 The run on `signoff/cauvo.toml` gave SIGNOFF PASS too.
 
-The whole CI run took 1689 s of wall time and 193 CPU minutes on eight cores.
+The whole CI run took 1801 s of wall time and 204 CPU minutes on eight cores. That is at the
+30-minute aim, and the model bench added about five minutes of it.
 
 ### Open items
 
