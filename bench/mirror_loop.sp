@@ -6,13 +6,9 @@ Mirror loop gain by Tian's method
 * Supply after the header drop
 Vdda vdda 0 {vdd - 0.02}
 
-* Bias and tuning at both ends of the control range
+* Control pins at both ends of the range
 Vlow clow 0 0
 Vhigh chigh 0 {vdd}
-XBL vbpl0 vbpll0 vrefml vcml vprel vg1l vdda 0 cauvo_bias
-XTL clow vg1l vg2l vg2cl vbpl0 vdda 0 cauvo_tune
-XBH vbph vbplh vrefmh vcmh vpreh vg1h vdda 0 cauvo_bias
-XTH chigh vg1h vg2h vg2ch vbph vdda 0 cauvo_tune
 
 * gmo half-circuit
 * The input current comes through a tail and an input device as in the OTA. Only the tail's
@@ -43,18 +39,37 @@ XMIR d1 out vg1 vg2 vg2c vrefm vbpm a s vdd 0 cauvo_gmp_mirror
 XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gmp_point
 
+* Each point has its own bias and tuning blocks, so no loop moves another
 * gmo at Iss/20 and Iss, least and greatest K, then Iss/2 at K = 1
-X1 vdda a1 s1 vg1l vg2l vg2cl vrefml vbpl0 vcml gmo_point iin=0.35u
-X2 vdda a2 s2 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=0.35u
-X3 vdda a3 s3 vg1l vg2l vg2cl vrefml vbpl0 vcml gmo_point iin=7u
-X4 vdda a4 s4 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=7u
-X5 vdda a5 s5 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=3.5u
+XB1 vbp1 vbpl1 vrefm1 vcm1 vpre1 vg11 vdda 0 cauvo_bias
+XT1 clow vg11 vg21 vg2c1 vbp1 vdda 0 cauvo_tune
+X1 vdda a1 s1 vg11 vg21 vg2c1 vrefm1 vbp1 vcm1 gmo_point iin=0.35u
+XB2 vbp2 vbpl2 vrefm2 vcm2 vpre2 vg12 vdda 0 cauvo_bias
+XT2 chigh vg12 vg22 vg2c2 vbp2 vdda 0 cauvo_tune
+X2 vdda a2 s2 vg12 vg22 vg2c2 vrefm2 vbp2 vcm2 gmo_point iin=0.35u
+XB3 vbp3 vbpl3 vrefm3 vcm3 vpre3 vg13 vdda 0 cauvo_bias
+XT3 clow vg13 vg23 vg2c3 vbp3 vdda 0 cauvo_tune
+X3 vdda a3 s3 vg13 vg23 vg2c3 vrefm3 vbp3 vcm3 gmo_point iin=7u
+XB4 vbp4 vbpl4 vrefm4 vcm4 vpre4 vg14 vdda 0 cauvo_bias
+XT4 chigh vg14 vg24 vg2c4 vbp4 vdda 0 cauvo_tune
+X4 vdda a4 s4 vg14 vg24 vg2c4 vrefm4 vbp4 vcm4 gmo_point iin=7u
+XB5 vbp5 vbpl5 vrefm5 vcm5 vpre5 vg15 vdda 0 cauvo_bias
+XT5 chigh vg15 vg25 vg2c5 vbp5 vdda 0 cauvo_tune
+X5 vdda a5 s5 vg15 vg25 vg2c5 vrefm5 vbp5 vcm5 gmo_point iin=3.5u
 
 * gmp at a tenth and twice its resting input, least and greatest K
-X6 vdda a6 s6 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=65n
-X7 vdda a7 s7 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=65n
-X8 vdda a8 s8 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=1.3u
-X9 vdda a9 s9 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=1.3u
+XB6 vbp6 vbpl6 vrefm6 vcm6 vpre6 vg16 vdda 0 cauvo_bias
+XT6 clow vg16 vg26 vg2c6 vbp6 vdda 0 cauvo_tune
+X6 vdda a6 s6 vg16 vg26 vg2c6 vrefm6 vbp6 vcm6 gmp_point iin=65n
+XB7 vbp7 vbpl7 vrefm7 vcm7 vpre7 vg17 vdda 0 cauvo_bias
+XT7 chigh vg17 vg27 vg2c7 vbp7 vdda 0 cauvo_tune
+X7 vdda a7 s7 vg17 vg27 vg2c7 vrefm7 vbp7 vcm7 gmp_point iin=65n
+XB8 vbp8 vbpl8 vrefm8 vcm8 vpre8 vg18 vdda 0 cauvo_bias
+XT8 clow vg18 vg28 vg2c8 vbp8 vdda 0 cauvo_tune
+X8 vdda a8 s8 vg18 vg28 vg2c8 vrefm8 vbp8 vcm8 gmp_point iin=1.3u
+XB9 vbp9 vbpl9 vrefm9 vcm9 vpre9 vg19 vdda 0 cauvo_bias
+XT9 chigh vg19 vg29 vg2c9 vbp9 vdda 0 cauvo_tune
+X9 vdda a9 s9 vg19 vg29 vg2c9 vrefm9 vbp9 vcm9 gmp_point iin=1.3u
 
 * Break each loop between the amplifier output a and the common source s
 Vi1 a1 s1 dc 0 ac 1
@@ -81,7 +96,7 @@ set num_threads=1
 
 * Check the operating points
 op
-print v(vg1l) v(vg2l) v(vg1h) v(vg2h) v(vg2ch) v(vrefmh) v(vcmh)
+print v(vg11) v(vg21) v(vg12) v(vg22) v(vg2c2) v(vrefm2) v(vcm2)
 print v(s1) v(x1.d1) v(s3) v(x3.d1) v(s4) v(x4.d1) v(x4.xmir.m) v(s6) v(s9) v(x9.d1)
 
 * Inject voltage
