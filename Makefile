@@ -10,7 +10,7 @@ CONFIG := signoff/cauvo.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl model venv vco check test signoff pending headroom review crossings thd-mismatch model-records wakeup-plot noise layout clean
+.PHONY: all build netlists rtl model venv vco check test signoff pending headroom review crossings thd-mismatch model-records model-cards wakeup-plot noise layout clean
 
 all: build
 
@@ -114,6 +114,12 @@ model-records: build
 	  signoff sim $(REVIEW) model_records --corner $$corner --samples 0 --out build/review/model_records-$$corner || exit 1; \
 	done
 	$(PY) -m measure.datasheet_plots records build/review doc
+
+# Fitted model cards of the three corners, committed beside the model
+model-cards: build
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/review/model-cards
+	$(PY) -m measure.model_cards build/review/model-cards model
+	$(MAKE) model
 
 # Output noise of one integrator, an estimate from .noise
 noise: build

@@ -10,7 +10,8 @@ import pytest
 from measure import model
 from measure.datasheet_plots import load_records
 from measure.datasheet_table import BEGIN, END, load_values, rewrite, table
-from measure.model import (Parameters, control_points, fit_gain, fit_lag, fit_limited, fit_node, fit_tuning, limited,
+from measure.model_cards import card_values, with_defaults
+from measure.model import (Parameters, card_text, control_points, fit_gain, fit_lag, fit_limited, fit_node, fit_tuning, limited,
                            mirror_gain, phase_at, tuning_step, worst_error)
 from measure.waves import MeasureError
 
@@ -132,6 +133,56 @@ def test_card_names_every_parameter():
     card = parameters.card()
     assert card.startswith(".model cauvo cauvo_vco_model ")
     assert "v_top=0 " in card and card.endswith("v_cm=27")
+
+
+class Place:
+    name, vdd, temp = "ss_cold", 1.62, 0.0
+
+
+def test_card_file_round_trips_into_the_defaults():
+    parameters = Parameters(*[0.5 + index for index in range(28)])
+    values = card_values(card_text(Place, parameters))
+    assert list(values) == [name for name in Parameters.__dataclass_fields__]
+    assert float(values["v_top"]) == 0.5 and float(values["v_cm"]) == 27.5
+    source = "module m(a);\n    parameter real v_top = 0.75;\n    parameter real n_ut = 0.034 from (0:inf);\n"
+    written = with_defaults(source, {"v_top": "0.5", "n_ut": "7.5"})
+    assert "parameter real v_top = 0.5;" in written
+    assert "parameter real n_ut = 7.5 from (0:inf);" in written
+    assert written.index("make model-cards") < written.index("module m")
+
+
+def test_card_change_takes_the_largest_relative_change():
+    parameters = Parameters(*[1.0 + index for index in range(28)])
+    text = card_text(Place, parameters)
+    assert model.card_change(parameters, text) == 0.0
+    moved = Parameters(*[1.0 + index for index in range(27)], 28.0 * 1.02)
+    assert model.card_change(moved, text) == pytest.approx(100 * 0.56 / 28.56, rel=1e-4)
+    assert model.card_change(Parameters(*[1.0 + index for index in range(27)], 28.0 / 2), text) == pytest.approx(50.0)
+    with pytest.raises(MeasureError):
+        model.card_change(parameters, "* nothing\n+ v_top=1\n")
+
+
+def test_card_defaults_need_every_parameter():
+    with pytest.raises(MeasureError):
+        with_defaults("module m(a);\n    parameter real v_top = 0.75;\n", {"v_top": "0.5", "n_ut": "7.5"})
+
+
+def test_garbled_and_empty_cards_fail():
+    with pytest.raises(MeasureError):
+        card_values("* nothing here\n")
+    with pytest.raises(ValueError):
+        card_values(".model cauvo_tt cauvo_vco_model\n+ v_top=0.7x5\n")
+
+
+def test_committed_cards_hold_every_parameter():
+    folder = model.ROOT / "model"
+    source = (folder / "cauvo_vco_model.va").read_text()
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        values = card_values((folder / f"cauvo_vco_model.{corner}.card").read_text())
+        assert list(values) == [name for name in Parameters.__dataclass_fields__]
+        if corner == "tt":
+            for name, value in values.items():
+                assert re.search(rf"parameter real {name} = {re.escape(value)}[ ;]", source), name
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
