@@ -95,15 +95,16 @@ def table(rows, values):
     return "\n".join(lines)
 
 
-def rewrite(document, text):
-    """Put the table between the markers of the document."""
+def rewrite(document, text, markers=(BEGIN, END)):
+    """Put text between a pair of markers of the document, the table's by default."""
     path = Path(document)
     content = path.read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
-        raise MeasureError(f"{path}: the markers {BEGIN} and {END} are not there once each, in order")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    begin, end = markers
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise MeasureError(f"{path}: the markers {begin} and {end} are not there once each, in order")
+    head, rest = content.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 def main(argv=None):

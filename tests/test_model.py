@@ -241,3 +241,33 @@ def test_table_needs_its_markers(tmp_path):
     document.write_text(f"# Cauvo\n\n{BEGIN}\nold\n{END}\n\nend\n")
     rewrite(document, "| new |")
     assert document.read_text() == f"# Cauvo\n\n{BEGIN}\n| new |\n{END}\n\nend\n"
+
+
+# Control law and settings for the datasheet
+
+def test_law_figures_of_a_plain_exponential():
+    from measure.datasheet_law import law_figures
+    parameters = Parameters(*range(28))
+    law = dict(v_top=1.0, slope=1.0, step_high=0.0, step_low=-0.3, soft_high=1e-4, soft_low=1e-4, n_ut=0.035, ic_m1=1e-4)
+    for name, value in law.items():
+        setattr(parameters, name, value)
+    inverse, percent, decade = law_figures(parameters, 1.8)
+    assert inverse == pytest.approx(math.exp(0.3 / 0.035), rel=0.02)
+    assert percent == pytest.approx(100 / 35, rel=0.02)
+    assert decade == pytest.approx(35 * math.log(10), rel=0.02)
+
+
+def test_settings_table_and_missing_logs(tmp_path):
+    from measure.datasheet_law import setting_table
+    spec = tmp_path / "spec"
+    for number, (bench, target) in enumerate((("thd_1k", 1e3), ("thd_10k", 1e4), ("thd_100k", 1e5), ("thd_1m", 1e6))):
+        for shift, corner in enumerate(("tt", "ss_cold", "ff_hot")):
+            folder = spec / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"vctrl_v = {0.3 + 0.1 * number + 0.02 * shift}\nf_hz = {target * 1.01}\n")
+    text = setting_table(spec)
+    print(text)
+    assert "| 100 kHz | 0.500 V (+1.0%) | 0.520 V (+1.0%) | 0.540 V (+1.0%) | 40 |" in text
+    (spec / "thd_1m" / "ff_hot" / "command.log").write_text("vctrl_v = 0.7\n")
+    with pytest.raises(MeasureError):
+        setting_table(spec)
