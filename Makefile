@@ -106,7 +106,9 @@ crossings: build
 	done
 
 thd-mismatch: build
-	signoff sim $(CONFIG) thd_100k --corner tt --samples 8 --out build/review/thd_100k-mismatch
+	for corner in tt ff_hot; do \
+	  signoff sim $(CONFIG) thd_100k --corner $$corner --samples 8 --out build/review/thd_100k-mismatch-$$corner || exit 1; \
+	done
 
 # Model records: tuning curve, long spectra and wake-up at three corners, with their plots
 model-records: build

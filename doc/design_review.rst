@@ -195,6 +195,108 @@ were taken into the second cut.
      - Points are grouped by input current.
      - ``mirror_loop``.
 
+Findings on the second cut and the third revision
+-------------------------------------------------
+
+The second cut was read again as a design, as a layout and against its model and datasheet, and
+the third revision of the plan was reviewed once. The regulated-mode rows stay open until that
+mode is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Releasing the preset kicks the shared bias: the follower tails collapse, vcm drops 54 mV
+       and overshoots 80 mV, vbp moves 22 mV, and the 9.31% wake-up error at ss_cold is that
+       kick.
+     - serious
+     - The follower tails keep their sources on vdda and are switched at the drain side, the
+       followers take their own buffered copies of vcm and vpre, and vcm and vbp are decoupled.
+       A0 lies within 15% of the settled amplitude.
+     - ``wakeup`` at three corners, printing the first cycle against A0 and the kick on vcm and
+       vbp; ``make wakeup-mismatch``.
+   * - Setting rows ran 4 to 12% off their settings, judged on 6-cycle probes inside the release
+       transient, and the THD window opened before the envelope had settled.
+     - serious
+     - Each setting bench starts from its own DC sweep, judges only settled runs, runs within 3%
+       of its setting and prints its error. A THD window opens once the envelope changes by
+       under 0.5% over ten cycles.
+     - The setting benches at three corners; pytest on a slowly settling envelope and a probe
+       inside a transient.
+   * - THD is gmp's third harmonic on node I, and Gp/Gl moves from 1.22 to 1.44 over the
+       corners, so the amplitude spans 82 to 370 mV.
+     - serious for margin
+     - gmp and the loss are split into halves on I and Q with one reference row and one tail
+       reference.
+     - The THD benches with H2 to H5 on both outputs; ``make thd-mismatch`` at tt and ff_hot.
+   * - The mirror output stack lacks 121 mV at the negative peak at the top of the range at
+       ff_hot.
+     - moderate
+     - The free-running amplitude narrows to about 169 mV at the top at ff_hot, since vcm cannot
+       rise.
+     - ``make headroom``.
+   * - The phase-margin rows simulate a mirror with no wiring, and nine loops shared one bias,
+       so one point moved another.
+     - serious
+     - Each loop point has its own bias and tuning blocks. The drawn mirror cell and its
+       extraction come with the drawn leaves.
+     - ``mirror_loop``; its extraction is open until the mirror is drawn as its own cell.
+   * - The input pair has no dummies near the well edge.
+     - minor
+     - A dummy finger at each end, with the drawn leaves.
+     - Open, with the drawn leaves.
+   * - The committed layout picture is stale.
+     - minor
+     - A make target writes every layout picture from the GDS just built, with the drawn leaves.
+     - Open, with the drawn leaves.
+   * - The datasheet overstates the tuning slope by 20% and quotes a spread of the setting that
+       holds only at 100 kHz.
+     - moderate
+     - The slope, the decade span and K at 0 V come from the committed cards, and the settings
+       at every decade from the THD benches of the CI run.
+     - ``python -m measure.datasheet_law`` on the CI run.
+   * - The model ships without its fitted cards, and its defaults are 5 to 10% off.
+     - serious for users
+     - The cards of the three corners are committed beside the model by ``make model-cards``,
+       and the defaults are the tt card.
+     - Own row ``model_card_change`` on the model bench; pytest on the committed cards.
+   * - A sustained oscillation at 100 Hz needs a node conductance that scales with K.
+     - stretch
+     - The floor of the node conductance is split into the simulator's gmin and device leakage.
+     - ``node_leakage`` in ``bench/review.toml``.
+   * - CI is over its 30 minutes.
+     - moderate
+     - Settled starts, shorter setting searches and fewer saved nodes; each testbench's time is
+       printed after CI.
+     - ``.ci/run`` wall time and the table of testbench times.
+   * - A plain integrator in the amplitude loop leaves no phase margin.
+     - serious
+     - A proportional path plus the integral path on the vg2 mirror.
+     - Open, with the regulated mode.
+   * - The amplitude integrator had no defined start.
+     - serious
+     - Preset to the null in WAKE and held while agc is low.
+     - Open, with the regulated mode.
+   * - A detector at the nodes could not be biased and accurate at once.
+     - serious
+     - Matched lvt source followers into NMOS squarers of at least 34 um2, within 0.17 pF a
+       node.
+     - Open, with the regulated mode.
+   * - The added rows had no time budget, and CI was already over.
+     - serious
+     - A CPU budget per group and one regulated run a setting.
+     - ``.ci/run`` wall time.
+   * - The datasheet calls out_q 90 degrees behind out_i, but it leads, and the quadrature
+       measure is blind to the sign.
+     - moderate
+     - The oscillation bench prints the signed phase of out_q against out_i, and the datasheet
+       states that out_q leads.
+     - ``oscillation`` at three corners; pytest with a swapped pair.
+
 Runs of the review's targets
 ----------------------------
 
