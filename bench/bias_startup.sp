@@ -8,8 +8,9 @@ xt3 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=68 L=2 nf=34 ad='int((nf+1)/2)*
 xt4 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=68 L=2 nf=34 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 xt5 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=68 L=2 nf=34 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 
-* gmp tails, 14 low units
-xtl vss vbpl vdda vdda sky130_fd_pr__pfet_01v8 W=28 L=2 nf=14 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+* gmp tails of both halves, stacks of vbp units drawn as long fingers
+xtl vss vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=14 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+xtm vss vbp vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=8 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 
 * M1, M2 and cascode gates of the 36 units each, in four groups of 8 and one of 4
 vs02 s02 vss 0.2

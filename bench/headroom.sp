@@ -21,15 +21,17 @@ bgmo1 gmo1 0 v=min(min(v(xvco.xgmo1.xma_m)-v(xvco.xgmo1.sca), v(out_i)-v(xvco.xg
 + min(min(v(xvco.xgmo1.xmb_m)-v(xvco.xgmo1.scb), v(xvco.xgmo1.iob)-v(xvco.xgmo1.xmb_m)), v(xvco.vdda)-v(out_i)))
 bgmo2 gmo2 0 v=min(min(v(xvco.xgmo2.xma_m)-v(xvco.xgmo2.sca), v(out_q)-v(xvco.xgmo2.xma_m)),
 + min(min(v(xvco.xgmo2.xmb_m)-v(xvco.xgmo2.scb), v(xvco.xgmo2.iob)-v(xvco.xgmo2.xmb_m)), v(xvco.vdda)-v(out_q)))
-bgmp gmp 0 v=min(min(v(xvco.xgmp.xma.m)-v(xvco.xgmp.sca), v(out_i)-v(xvco.xgmp.xma.m)),
-+ min(v(xvco.xgmp.xmb.m)-v(xvco.xgmp.scb), v(xvco.xgmp.iob)-v(xvco.xgmp.xmb.m)))
+bgmpi gmpi 0 v=min(min(v(xvco.xgmpi.xloss.xma.m)-v(xvco.xgmpi.xloss.sca), v(out_i)-v(xvco.xgmpi.xloss.xma.m)),
++ min(v(xvco.xgmpi.xloss.xmb.m)-v(xvco.xgmpi.xloss.scb), v(xvco.xgmpi.xloss.iob)-v(xvco.xgmpi.xloss.xmb.m)))
+bgmpq gmpq 0 v=min(min(v(xvco.xgmpq.xloss.xma.m)-v(xvco.xgmpq.xloss.sca), v(out_q)-v(xvco.xgmpq.xloss.xma.m)),
++ min(v(xvco.xgmpq.xloss.xmb.m)-v(xvco.xgmpq.xloss.scb), v(xvco.xgmpq.xloss.iob)-v(xvco.xgmpq.xloss.xmb.m)))
 
 * Margin over 4 UT + 20 mV
-bleast least 0 v=min(min(v(gmo1), v(gmo2)), v(gmp)) - 4*8.617333e-5*(temper+273.15) - 0.02
+bleast least 0 v=min(min(v(gmo1), v(gmo2)), min(v(gmpi), v(gmpq))) - 4*8.617333e-5*(temper+273.15) - 0.02
 
 .control
 set num_threads=1
-save out_i out_q least gmo1 gmo2 gmp
+save out_i out_q least gmo1 gmo2 gmpi gmpq
 
 * Run the top of the range for about 40 cycles and read the last 12
 tran 2n 32u 0 2n

@@ -29,7 +29,7 @@ xci3 ci 0 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 cload out 0 0.2p
 cwire out 0 40f
 
-* Add gmo2 with its output held, and gmp with its loss
+* Add gmo2 with its output held, and the I half of gmp with its loss
 * Their vcm inputs go to vcm itself, so that the reference carries its gate and wire loads.
 xgmo2 vcm out q vg1o vg2 vg2c vrefm vbp vdda 0 cauvo_ota
 vq q cm 0

@@ -23,12 +23,13 @@ Vd vd 0 dc 0 ac 1 pwl(0 -0.4 2m 0.4)
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 
-* gmo at four settings, and gmp with its loss at the top
+* gmo at four settings, and both halves of gmp with their loss at the top
 X1 inp inn o1 vg1o g1 gc1 vrefm vbp vdda 0 cauvo_ota
 X2 inp inn o2 vg1o g2 gc2 vrefm vbp vdda 0 cauvo_ota
 X3 inp inn o3 vg1o g3 gc3 vrefm vbp vdda 0 cauvo_ota
 X4 inp inn o4 vg1o g4 gc4 vrefm vbp vdda 0 cauvo_ota
 X5 inp inn o5 vg1o g1 gc1 vrefm vbp vbpl vdda 0 cauvo_gmp
+X6 inp inn o5 vg1o g1 gc1 vrefm vbp vbpl vdda 0 cauvo_gmp
 
 * Outputs held at the common mode
 Vo1 o1 cm 0
@@ -96,7 +97,7 @@ let gm_k0001_ratio = mag(i(vo1))/mag(i(vo4))
 let gmp_net_pct = -100*real(i(vo5))/real(i(vo1))
 print gm_k1_us gm_k01_ratio gm_k001_ratio gm_k0001_ratio gmp_net_pct
 op
-print v(c2) v(c3) v(c4) v(vcm) v(x1.sca) v(x1.xma.m) v(x1.d1a) v(x4.sca) v(x5.sca)
+print v(c2) v(c3) v(c4) v(vcm) v(x1.sca) v(x1.xma.m) v(x1.d1a) v(x4.sca) v(x5.xloss.sca)
 let supply_ua = -i(vdda)*1e6
 print supply_ua
 

@@ -33,14 +33,14 @@ XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 .ends gmo_point
 
 * gmp half-circuit, its input through the loss device
-.subckt gmp_point vdd a s vg1 vg2 vg2c vrefm vbp vcm iin=0.65u
+.subckt gmp_point vdd a s vg1 vg2 vg2c vrefm vbp vcm iin=0.33u
 XB vbp vbpm vdd 0 cauvo_gmp_bias
 Iref ref 0 {iin}
 XREF ref ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN d1 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 XMIR d1 out vg1 vg2 vg2c vrefm vbpm a s vdd 0 cauvo_gmp_mirror
-XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gmp_point
 
 * gmo at Iss/20 and Iss, least and greatest K, then Iss/2 at K = 1
@@ -51,10 +51,10 @@ X4 vdda a4 s4 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=7u
 X5 vdda a5 s5 vg1h vg2h vg2ch vrefmh vbph vcmh gmo_point iin=3.5u
 
 * gmp at a tenth and twice its resting input, least and greatest K
-X6 vdda a6 s6 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=65n
-X7 vdda a7 s7 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=65n
-X8 vdda a8 s8 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=1.3u
-X9 vdda a9 s9 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=1.3u
+X6 vdda a6 s6 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=33n
+X7 vdda a7 s7 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=33n
+X8 vdda a8 s8 vg1l vg2l vg2cl vrefml vbpl0 vcml gmp_point iin=0.66u
+X9 vdda a9 s9 vg1h vg2h vg2ch vrefmh vbph vcmh gmp_point iin=0.66u
 
 * Break each loop between the amplifier output a and the common source s
 Vi1 a1 s1 dc 0 ac 1

@@ -3,96 +3,128 @@
 .subckt cauvo_gmp_mirror iin iout vg1 vg2 vg2c vrefm vbp a s vdd vss
 
 * Input, output and cascode units
-* Two units each carry the 0.65 uA of both pairs at about the density of gmo's M1.
-XM1_1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM1_2 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM2_1 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM2_2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice the density of M2, as in gmo
+* One unit each carries the 0.33 uA of both pairs at about the density of gmo's M1.
+XM1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the density of M2, as in gmo
 
 * Loop compensation
-XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 $ 60 deg at twice the resting input and least K
-XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=20
+* Half the capacitance and twice the zero resistor of a mirror at twice the current keep the loop
+* of the full-size cell.
+XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=6.4 L=6.4 MF=1
+XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=40
 
-* Drive S from the mirror input, on the vbpm tail
+* Drive S from the mirror input
 XAMP vrefm iin a vbp vdd vss cauvo_mirror_amp
 
 * Estimated wire loads
-CW1 iin vss 4f $ estimated wire load of D1
-CWS s vss 4f $ estimated wire load of S
+CW1 iin vss 3f
+CWS s vss 3f
 
 .ends cauvo_gmp_mirror
 
 .subckt cauvo_gmp_bias vbp vbpm vdd vss
 
-* Five units share one vbp unit's 0.5 uA
-XRB nr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbp unit, 0.5 uA
+* Ten units share one vbp unit's 0.5 uA
+XRB nr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN nr nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRS vbpm nr vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRD_1 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five units share 0.5 uA
+XRD_1 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD_2 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD_3 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD_4 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD_5 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_6 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_7 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_8 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_9 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD_10 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends cauvo_gmp_bias
 
-.subckt cauvo_gmp inp inn out vg1 vg2 vg2c vrefm vbp vbpl vdd vss
+.subckt cauvo_gmp_limiter inp inn d1a d1b vbp vdd
+
+* Shared tail, two stacks of seven vbp units
+XTA1 sp vbp ta1 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA2 ta1 vbp ta2 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA3 ta2 vbp ta3 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA4 ta3 vbp ta4 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA5 ta4 vbp ta5 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA6 ta5 vbp ta6 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA7 ta6 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB1 sp vbp tb1 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB2 tb1 vbp tb2 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB3 tb2 vbp tb3 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB4 tb3 vbp tb4 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB5 tb4 vbp tb5 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB6 tb5 vbp tb6 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB7 tb6 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Limiting pair
+* No degeneration, and the pair sits deep in weak inversion, so its knee is near 2 n UT and
+* tracks the loss through the shared vbpl row.
+XPA d1a inp sp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XPB d1b inn sp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* Estimated wire load
+CWP sp vdd 3f
+
+.ends cauvo_gmp_limiter
+
+.subckt cauvo_gmp_loss inp inn out d1a d1b vg1 vg2 vg2c vrefm vbp vbpl vdd vss
 
 * Mirror amplifier reference
 XREF vbp vbpm vdd vss cauvo_gmp_bias
 
-* Limiting pair tails, 7 vbpl units a side
-XTA1 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA2 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA3 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA4 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA5 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA6 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA7 sa vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB1 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB2 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB3 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB4 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB5 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB6 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB7 sb vbpl vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Limiting pair
-* Light degeneration keeps the knee near 2 n UT, so gmp compresses where the loss is still linear.
-* Seven tail units put gmp near 1.35 times the loss. The mean of I sits at gmo2's offset, up to
-* 20 mV off vcm under mismatch, which moves gmp off centre and takes about 2% of gm from the net,
-* so six units let mismatch samples at ss_cold die at both ends of the range.
-XPA d1a inp sa vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.175 uA
-XPB d1b inn sb vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRP sa sb vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 21 kohm
-
-* Loss pair tails, one vbp unit a side
-XLTA la vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLTB lb vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Loss pair tails, two stacks of four vbp units a side
+XLA1 la vbp la1 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLA2 la1 vbp la2 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLA3 la2 vbp la3 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLA4 la3 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLC1 la vbp lc1 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLC2 lc1 vbp lc2 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLC3 lc2 vbp lc3 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLC4 lc3 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB1 lb vbp lb1 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB2 lb1 vbp lb2 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB3 lb2 vbp lb3 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB4 lb3 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLD1 lb vbp ld1 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLD2 ld1 vbp ld2 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLD3 ld2 vbp ld3 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLD4 ld3 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Loss pair, inputs crossed so its current opposes gmp
-* Degeneration near 5, as in gmo, keeps the loss linear over the whole swing.
-XLA d1a inn la vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16 $ weak inversion at 0.5 uA
+XLA d1a inn la vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 XLB d1b inp lb vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
-XRL1 la l1 vss sky130_fd_pr__res_high_po W=0.35 L=115
-XRL2 l1 l2 vss sky130_fd_pr__res_high_po W=0.35 L=115
-XRL3 l2 l3 vss sky130_fd_pr__res_high_po W=0.35 L=115
-XRL4 l3 lb vss sky130_fd_pr__res_high_po W=0.35 L=115 $ 460 kohm in four pieces
+XRL1 la r1 vss sky130_fd_pr__res_high_po W=0.35 L=105
+XRL2 r1 r2 vss sky130_fd_pr__res_high_po W=0.35 L=105
+XRL3 r2 r3 vss sky130_fd_pr__res_high_po W=0.35 L=105
+XRL4 r3 r4 vss sky130_fd_pr__res_high_po W=0.35 L=105
+XRL5 r4 r5 vss sky130_fd_pr__res_high_po W=0.35 L=105
+XRL6 r5 r6 vss sky130_fd_pr__res_high_po W=0.35 L=105
+XRL7 r6 r7 vss sky130_fd_pr__res_high_po W=0.35 L=105
+XRL8 r7 lb vss sky130_fd_pr__res_high_po W=0.35 L=105
 
 * Shared mirrors
 XMA d1a out vg1 vg2 vg2c vrefm vbpm sca sca vdd vss cauvo_gmp_mirror
 XMB d1b iob vg1 vg2 vg2c vrefm vbpm scb scb vdd vss cauvo_gmp_mirror
 
 * Unity mirror for the inn side
-XUD iob iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.65 uA at K = 1
-XUO out iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XUD
+XUD iob iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the gate of a full-current cell keeps its pole
+XUO out iob vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Estimated wire loads
-CWA sa vss 3f $ estimated wire load of the gmp tails
-CWB sb vss 3f
-CWL la vss 3f $ estimated wire load of the loss tails
+CWL la vss 3f
 CWM lb vss 3f
-CWU iob vss 3f $ estimated wire load of the unity mirror gate
+CWU iob vss 3f
+
+.ends cauvo_gmp_loss
+
+.subckt cauvo_gmp inp inn out vg1 vg2 vg2c vrefm vbp vbpl vdd vss
+
+* One half of gmp and the loss, on one integrator node
+XLIM inp inn d1a d1b vbp vdd cauvo_gmp_limiter
+XLOSS inp inn out d1a d1b vg1 vg2 vg2c vrefm vbp vbpl vdd vss cauvo_gmp_loss
 
 .ends cauvo_gmp

@@ -13,8 +13,9 @@ xtune vctrl vg1o vg2 vg2c vbp vdda vss cauvo_tune
 xgmo1 out_q vcm out_i vg1o vg2 vg2c vrefm vbp vdda vss cauvo_ota
 xgmo2 vcm out_i out_q vg1o vg2 vg2c vrefm vbp vdda vss cauvo_ota
 
-* Negative conductance and designed loss on I
-xgmp out_i vcm out_i vg1o vg2 vg2c vrefm vbp vbpl vdda vss cauvo_gmp
+* Negative conductance and designed loss, half on each node
+xgmpi out_i vcm out_i vg1o vg2 vg2c vrefm vbp vbpl vdda vss cauvo_gmp
+xgmpq out_q vcm out_q vg1o vg2 vg2c vrefm vbp vbpl vdda vss cauvo_gmp
 
 * Integrating capacitors, 3 x 0.378 pF each, top plate on the signal side
 xrzi out_i ci vss sky130_fd_pr__res_high_po_0p35 l=17    $ 17.9 kohm at tt, offsets the lag of the extracted core at the top
@@ -28,10 +29,10 @@ xcq3 cq vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 
 * Estimated wire loads
 cwi out_i vss 40f    $ three OTA pins, the switch and the pin route
-cwq out_q vss 30f
+cwq out_q vss 40f
 cwcm vcm vss 30f
-cwg2 vg2 vss 15f
-cwg2c vg2c vss 15f
+cwg2 vg2 vss 20f
+cwg2c vg2c vss 20f
 cwg1 vg1o vss 20f
 cwa vdda vss 50f
 
