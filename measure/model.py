@@ -240,7 +240,7 @@ def transconductor_run(corner, points):
         "* gmo and gmp transfers, and the loss alone without the limiting pair, outputs held at cm",
         "xgmo inp inn ogmo vg1o vg2 vg2c vrefm vbp vdd 0 cauvo_ota",
         "xgmp ing cm ogmp vg1o vg2 vg2c vrefm vbp vbpl vdd 0 cauvo_gmp",
-        "xloss ing cm oloss lossa lossb vg1o vg2 vg2c vrefm vbp vbpl vdd 0 cauvo_gmp_loss",
+        "xloss ing cm oloss lossa lossb vg1o vg2 vg2c vrefm vbp vdd 0 cauvo_gmp_loss",
         "vgmo ogmo cm 0",
         "vgmp ogmp cm 0",
         "vloss oloss cm 0",

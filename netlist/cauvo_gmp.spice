@@ -3,15 +3,18 @@
 .subckt cauvo_gmp_mirror iin iout vg1 vg2 vg2c vrefm vbp a s vdd vss
 
 * Input, output and cascode units
-* One unit each carries the 0.33 uA of both pairs at about the density of gmo's M1.
+* One unit each carries the 0.33 uA of both pairs at about the density of gmo's M1. The cascode
+* runs at four times the density of M2, so its source sits low enough to leave the output as much
+* room at the negative peak as gmo's stack, while M2 keeps more than 4 UT.
 XM1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the density of M2, as in gmo
+XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four times the density of M2
 
 * Loop compensation
-* Half the capacitance and twice the zero resistor of a mirror at twice the current keep the loop
-* of the full-size cell.
-XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=6.4 L=6.4 MF=1
+* The amplifier runs at half the current of a full-size cell while its own poles stay put, so Cc
+* is 0.8 of the full cell's rather than half. Half of it left 54.7 degrees at twice the resting
+* input and least K.
+XCC iin cz sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
 XRZ cz s vss sky130_fd_pr__res_high_po W=0.35 L=40
 
 * Drive S from the mirror input
@@ -61,8 +64,8 @@ XTB6 tb5 vbp tb6 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XTB7 tb6 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Limiting pair
-* No degeneration, and the pair sits deep in weak inversion, so its knee is near 2 n UT and
-* tracks the loss through the shared vbpl row.
+* No degeneration and wide devices keep the knee near 2 n UT. Both tails are stacks of vbp units,
+* so the ratio of gmp to the loss is set by the stack counts and holds within 5% over the corners.
 XPA d1a inp sp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XPB d1b inn sp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
@@ -71,7 +74,7 @@ CWP sp vdd 3f
 
 .ends cauvo_gmp_limiter
 
-.subckt cauvo_gmp_loss inp inn out d1a d1b vg1 vg2 vg2c vrefm vbp vbpl vdd vss
+.subckt cauvo_gmp_loss inp inn out d1a d1b vg1 vg2 vg2c vrefm vbp vdd vss
 
 * Mirror amplifier reference
 XREF vbp vbpm vdd vss cauvo_gmp_bias
@@ -125,6 +128,6 @@ CWU iob vss 3f
 
 * One half of gmp and the loss, on one integrator node
 XLIM inp inn d1a d1b vbp vdd cauvo_gmp_limiter
-XLOSS inp inn out d1a d1b vg1 vg2 vg2c vrefm vbp vbpl vdd vss cauvo_gmp_loss
+XLOSS inp inn out d1a d1b vg1 vg2 vg2c vrefm vbp vdd vss cauvo_gmp_loss
 
 .ends cauvo_gmp
