@@ -29,14 +29,14 @@ XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 .ends gmo_point
 
 * gmp half-circuit, its input through the loss device
-.subckt gmp_point vdd a s vg1 vg2 vg2c vrefm vbp vcm iin=0.65u
+.subckt gmp_point vdd a s vg1 vg2 vg2c vrefm vbp vcm iin=0.33u
 XB vbp vbpm vdd 0 cauvo_gmp_bias
 Iref ref 0 {iin}
 XREF ref ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT tail ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN d1 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 XMIR d1 out vg1 vg2 vg2c vrefm vbpm a s vdd 0 cauvo_gmp_mirror
-XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU out out vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gmp_point
 
 * Each point has its own bias and tuning blocks, so no loop moves another
@@ -60,16 +60,16 @@ X5 vdda a5 s5 vg15 vg25 vg2c5 vrefm5 vbp5 vcm5 gmo_point iin=3.5u
 * gmp at a tenth and twice its resting input, least and greatest K
 XB6 vbp6 vbpl6 vrefm6 vcm6 vpre6 vg16 vdda 0 cauvo_bias
 XT6 clow vg16 vg26 vg2c6 vbp6 vdda 0 cauvo_tune
-X6 vdda a6 s6 vg16 vg26 vg2c6 vrefm6 vbp6 vcm6 gmp_point iin=65n
+X6 vdda a6 s6 vg16 vg26 vg2c6 vrefm6 vbp6 vcm6 gmp_point iin=33n
 XB7 vbp7 vbpl7 vrefm7 vcm7 vpre7 vg17 vdda 0 cauvo_bias
 XT7 chigh vg17 vg27 vg2c7 vbp7 vdda 0 cauvo_tune
-X7 vdda a7 s7 vg17 vg27 vg2c7 vrefm7 vbp7 vcm7 gmp_point iin=65n
+X7 vdda a7 s7 vg17 vg27 vg2c7 vrefm7 vbp7 vcm7 gmp_point iin=33n
 XB8 vbp8 vbpl8 vrefm8 vcm8 vpre8 vg18 vdda 0 cauvo_bias
 XT8 clow vg18 vg28 vg2c8 vbp8 vdda 0 cauvo_tune
-X8 vdda a8 s8 vg18 vg28 vg2c8 vrefm8 vbp8 vcm8 gmp_point iin=1.3u
+X8 vdda a8 s8 vg18 vg28 vg2c8 vrefm8 vbp8 vcm8 gmp_point iin=0.66u
 XB9 vbp9 vbpl9 vrefm9 vcm9 vpre9 vg19 vdda 0 cauvo_bias
 XT9 chigh vg19 vg29 vg2c9 vbp9 vdda 0 cauvo_tune
-X9 vdda a9 s9 vg19 vg29 vg2c9 vrefm9 vbp9 vcm9 gmp_point iin=1.3u
+X9 vdda a9 s9 vg19 vg29 vg2c9 vrefm9 vbp9 vcm9 gmp_point iin=0.66u
 
 * Break each loop between the amplifier output a and the common source s
 Vi1 a1 s1 dc 0 ac 1

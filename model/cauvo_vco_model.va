@@ -9,7 +9,7 @@ module cauvo_vco_model(vctrl, out_i, out_q, vdd, vss);
     inout vctrl, out_i, out_q, vdd, vss;
     electrical vctrl, out_i, out_q, vdd, vss;
     electrical plate_i, plate_q;
-    electrical lag_1, lag_2, lag_p;
+    electrical lag_1, lag_2, lag_pi, lag_pq;
 
     // Tuning block, vg2 - vg1o against vctrl
     parameter real v_top = 0.743648;
@@ -104,18 +104,22 @@ module cauvo_vco_model(vctrl, out_i, out_q, vdd, vss);
         I(lag_1, vss) <+ g_unit * tau_o * ddt(V(lag_1, vss));
         I(lag_2, vss) <+ g_unit * (V(lag_2, vss) - limited(-v_i, 1.0, i_gmo / gm0, c_gmo));
         I(lag_2, vss) <+ g_unit * tau_o * ddt(V(lag_2, vss));
-        I(lag_p, vss) <+ g_unit * (V(lag_p, vss) - (limited(v_i, g_gmp, i_gmp, c_gmp)
-                                                     - limited(v_i, g_loss, i_loss, c_loss)) / gm0);
-        I(lag_p, vss) <+ g_unit * tau_p * ddt(V(lag_p, vss));
+        I(lag_pi, vss) <+ g_unit * (V(lag_pi, vss) - (limited(v_i, g_gmp, i_gmp, c_gmp)
+                                                       - limited(v_i, g_loss, i_loss, c_loss)) / gm0);
+        I(lag_pi, vss) <+ g_unit * tau_p * ddt(V(lag_pi, vss));
+        I(lag_pq, vss) <+ g_unit * (V(lag_pq, vss) - (limited(v_q, g_gmp, i_gmp, c_gmp)
+                                                       - limited(v_q, g_loss, i_loss, c_loss)) / gm0);
+        I(lag_pq, vss) <+ g_unit * tau_p * ddt(V(lag_pq, vss));
 
-        // Node I: gmo1 from Q, gmp and the loss, output conductance
+        // Node I: gmo1 from Q, its half of gmp and the loss, output conductance
         I(out_i, vss) <+ -gm * V(lag_1, vss);
-        I(out_i, vss) <+ -gm * V(lag_p, vss);
+        I(out_i, vss) <+ -gm * V(lag_pi, vss);
         I(out_i, vss) <+ gm * (go_gmo + go_gmp) * v_i;
 
-        // Node Q: gmo2 from minus I
+        // Node Q: gmo2 from minus I, its half of gmp and the loss, output conductance
         I(out_q, vss) <+ -gm * V(lag_2, vss);
-        I(out_q, vss) <+ gm * go_gmo * v_q;
+        I(out_q, vss) <+ -gm * V(lag_pq, vss);
+        I(out_q, vss) <+ gm * (go_gmo + go_gmp) * v_q;
 
         // Integrating capacitors behind Rz, node capacitance
         I(out_i, plate_i) <+ V(out_i, plate_i) / r_z;
