@@ -146,6 +146,30 @@ ranges read 42 to 51 mV. The outputs and inputs now sit on a buffered copy of vc
 a decade of gm first diverged, because both secant points lay in the flat upper clamp. It now
 starts from a sweep of one tuning block.
 
+## Third cut: gmp and the loss in two halves
+
+Figures come from the VCO with the extracted core, and the ratio Gp/Gl of one half from AC and
+ramp runs of the cell at each corner.
+
+**Tails on the low reference.** The first split put the limiting pair on 3 vbpl units a side and
+the loss on 10, with 920 kohm of degeneration. Gp/Gl came out at 1.13, 1.22 and 1.34 at ss_cold,
+tt and ff_hot, no flatter than the second cut, because a vbpl unit moves by 4% against a vbp unit
+over the corners. Both tails are now series stacks of the same vbp unit, so the ratio is set by
+stack counts.
+
+**Ratio too high on stacked tails.** With one 3-stack on the limiting pair and 2-stacks on the
+loss, the ratio was 1.21, 1.26 and 1.34 and the net conductance of node I reached -10.6% of gm at
+ff_hot (loop_balance), with 243 mV at the top of the range there. gmo's own lag adds -3.6 to -5.1%
+of gm at every setting, so the ratio must be lower than the plan's hand value. The limiter is now
+undegenerated and wider, on two 7-stacks, and the ratio is 1.08, 1.13 and 1.18.
+
+**gmp's cascode set the swing.** At 179 mV at the top at ff_hot, gmp's cascode ran out of room
+first (95 mV against 111 mV in gmo). It now runs at four times the density of M2.
+
+**Half the compensation for half the current.** Scaling gmp's mirror compensation with its
+current left 54.7 degrees at 0.66 uA and least K at tt, because the amplifier's own poles do not
+scale with it. The mirror keeps 0.8 of the full capacitor (8 by 8 um) and holds 61 degrees.
+
 ## Bias, tuning and power gating
 
 These entries come from the second cut's tune and power leaves, run in their own testbenches at
