@@ -146,13 +146,25 @@ def cycle_mean(scale, reference, values, cycles=None, start=None, stop=None):
     return float(np.trapezoid(np.interp(grid, scale_in, values), grid) / (crossings[-1] - crossings[0]))
 
 
-def quadrature_error(scale, first, second, cycles=None, start=None, stop=None):
-    """How far the fundamentals of two signals are from 90 degrees apart, in degrees, over the first one's cycles."""
+def quadrature_phase(scale, first, second, cycles=None, start=None, stop=None):
+    """Phase of the second signal's fundamental against the first one's, in degrees, positive when the second leads."""
     one, two = _fundamentals(scale, first, second, cycles, start, stop)
     if abs(two) < 1e-3 * abs(one):
         raise MeasureError("the second signal has no fundamental")
-    apart = (np.degrees(np.angle(two) - np.angle(one)) + 180) % 360 - 180
-    return float(abs(abs(apart) - 90))
+    return float((np.degrees(np.angle(two) - np.angle(one)) + 180) % 360 - 180)
+
+
+def quadrature_error(scale, first, second, cycles=None, start=None, stop=None):
+    """How far the fundamentals of two signals are from 90 degrees apart, in degrees, over the first one's cycles."""
+    return abs(abs(quadrature_phase(scale, first, second, cycles, start, stop)) - 90)
+
+
+def harmonic_levels(scale, values, orders, cycles=None, start=None, stop=None):
+    """Amplitudes of the given harmonics in dBc."""
+    _, amplitudes, _ = harmonics(scale, values, cycles, start, stop)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    return [float(20 * np.log10(max(amplitudes[order - 1], 1e-12) / amplitudes[0])) for order in orders]
 
 
 def envelope_trend(swings, span=SETTLE_SPAN, tolerance=SETTLE_PCT):
@@ -172,6 +184,58 @@ def envelope_trend(swings, span=SETTLE_SPAN, tolerance=SETTLE_PCT):
     if change <= -tolerance:
         return "decaying", change
     return "settled", change
+
+
+def cycle_swings(scale, values, start=None):
+    """(rising crossings, half swing of each whole cycle between them) after start.
+
+    Cycles are counted about the mean of the later half, because the first swing after the
+    preset can be large and lopsided while the ring settles about an offset mean.
+    """
+    scale, values = window(scale, values, start, None)
+    if len(scale) < 8:
+        raise MeasureError("the window holds too few samples")
+    late = values[len(values) // 2:]
+    if np.max(values) <= np.min(values):
+        return np.array([]), np.array([])
+    crossings = rising_crossings(scale, values, level=float(np.mean(late)), hysteresis=0.05)
+    swings = [_half_swing(scale, values, first, last) for first, last in zip(crossings[:-1], crossings[1:])]
+    return crossings, np.array(swings)
+
+
+def settled_cycle(swings, most, span=SETTLE_SPAN, tolerance=SETTLE_PCT):
+    """The count of cycles after which the envelope has first changed by under `tolerance` percent over `span` cycles.
+
+    The envelope must settle within the first `most` cycles, or the run fails.
+    """
+    _, swings = checked(np.arange(len(swings)), swings)
+    if np.any(swings <= 0):
+        raise MeasureError("a cycle has no swing")
+    judged = min(len(swings), most)
+    change = float("nan")
+    for end in range(span + 5, judged + 1):
+        state, change = envelope_trend(swings[:end], span, tolerance)
+        if state == "settled":
+            return end
+    raise MeasureError(f"the envelope does not settle within {judged} cycles ({change:+.2f}% over ten cycles at the last)")
+
+
+def settled_level(swings, block=5):
+    """The level that a geometrically settling envelope approaches, from the means of its last three blocks of cycles.
+
+    A ring that moves the wrong way, or hardly at all, keeps the mean of its last block, and the
+    step beyond that block is held within 30% of it.
+    """
+    _, swings = checked(np.arange(len(swings)), swings)
+    if len(swings) < 3 * block:
+        return float(np.mean(swings[-block:]))
+    count = len(swings)
+    first, second, third = (float(np.mean(swings[count - (3 - index) * block:count - (2 - index) * block])) for index in range(3))
+    early, late = second - first, third - second
+    if early == 0 or not 0 < late / early < 0.9:
+        return third
+    ratio = late / early
+    return float(np.clip(third + late * ratio / (1 - ratio), 0.7 * third, 1.3 * third))
 
 
 def linear_range(inputs, outputs, drop=0.1):

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .signal import (_half_swing, amplitude, cycle_mean, envelope_at, envelope_trend, frequency, fundamental_amplitude,
-                     quadrature_error, rising_crossings, thd)
+from .signal import (SETTLE_SPAN, amplitude, cycle_mean, cycle_swings, envelope_at, envelope_trend, frequency,
+                     fundamental_amplitude, harmonic_levels, quadrature_error, quadrature_phase, settled_cycle, settled_level,
+                     thd)
 from .waves import MeasureError, checked, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,8 +21,6 @@ LOAD = "0.2p"
 RELEASE = 2e-6
 BOLTZMANN_OVER_Q = 8.617333e-5
 SLOPE_FACTOR = 1.3
-TOLERANCE = 0.05
-ATTEMPTS = 5
 SEQUENCER_CELLS = ROOT / "build" / "rtl" / "cauvo_sequencer.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CLOCK_HZ = 32768.0
@@ -34,11 +33,32 @@ RELEASE_LATEST = 100e-6
 # The clock edge that releases the preset kicks out_i by several millivolts
 PRESET_LEAD = 100e-9
 
+# Steps a cycle, fewer where only the frequency is read
+FINE_STEPS = 200
+PROBE_STEPS = 50
+
+# Setting search and the settled window
+TOLERANCE = 0.03
+PROBE_TOLERANCE = 0.01
+PROBES = 5
+RUNS = 3
+PROBE_CYCLES, FOLLOW_CYCLES = 40, 20
+JUDGED_CYCLES = SETTLE_SPAN + 5
+SETTLE_ALLOWANCE = 10
+LAST_CYCLES = 10
+
+# Only the first guess rests on these, and every later run on measured frequencies
+GUESS_TOP = 1.4e6
+INVERSION_M1 = 0.1
+
 # Sustained oscillation at the ends of the control range
 FLOOR = 0.025
 FIRST_CYCLES, MOST_CYCLES = 40, 320
 GUESS_LOW, GUESS_HIGH = 300.0, 1.0e6
 TUNE_RUNS = 6
+TUNE_STEPS = 200
+
+COST = {"runs": 0, "cycles": 0.0, "steps": 0}
 
 
 @dataclass
@@ -65,14 +85,44 @@ class Corner:
         return BOLTZMANN_OVER_Q * (self.temp + 273.15)
 
 
+@dataclass
+class Start:
+    """Both outputs at a peak of out_i, so that a run can begin on a settled oscillation instead of the preset."""
+
+    out_i: float
+    out_q: float
+
+
+@dataclass
+class Record:
+    scale: np.ndarray
+    values: list
+    begin: float
+
+
+@dataclass
+class Ring:
+    """The whole cycles of out_i in one run, judged as the tuning-end rule judges them."""
+
+    crossings: np.ndarray
+    swings: np.ndarray
+    f_hz: float
+    state: str
+    change: float
+    next_start: Start
+
+
 def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
 # Decks
 
-def vco_deck(corner, title, vctrl, analysis, saved, top=False, sources=""):
-    """A deck around cauvo_vco (or cauvo_top), each output loaded by the rated capacitance."""
+def vco_deck(corner, title, vctrl, analysis, saved, top=False, sources="", start=None):
+    """A deck around cauvo_vco (or cauvo_top), each output loaded by the rated capacitance.
+
+    With a start, the preset is never asserted and the outputs begin at the given voltages.
+    """
     cells = [f".include {corner.header}", f".include {corner.netlist}", f".include {ROOT}/netlist/cauvo_gmp.spice",
              f".include {ROOT}/netlist/cauvo_vco.spice"]
     if top:
@@ -86,12 +136,15 @@ def vco_deck(corner, title, vctrl, analysis, saved, top=False, sources=""):
     if top:
         lines += ["xdut vctrl out_i out_q pd clk rst_n ready vdd 0 cauvo_top"]
     else:
+        preset = f"pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 2e-9:g} 0)" if start is None else "0"
         lines += ["", "* Sequencer stand-in drives, through 1 kohm with 2 ns edges",
                   "vsleep sleep_drive 0 0",
                   "rsleep sleep_drive sleep 1k",
-                  f"vpreset preset_drive 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 2e-9:g} 0)",
+                  f"vpreset preset_drive 0 {preset}",
                   "rpreset preset_drive preset 1k",
                   "xvco vctrl out_i out_q sleep preset vdd 0 cauvo_vco"]
+    if start is not None:
+        lines += ["", "* Settled start at a peak of out_i", f".ic v(out_i)={start.out_i:.6f} v(out_q)={start.out_q:.6f}"]
     lines += [sources, "* Rated output load", f"cloadi out_i 0 {LOAD}", f"cloadq out_q 0 {LOAD}", "",
               ".control", "set num_threads=1", analysis, f"wrdata {title}.txt {saved}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -112,6 +165,57 @@ def simulate(corner, title, text):
     return corner.folder / f"{title}.txt"
 
 
+def transient(corner, title, vctrl, cycles, rate, saved="v(out_i) v(out_q)", steps=FINE_STEPS, start=None):
+    """(waveform file, stop, the time the outputs are let go) of cauvo_vco run for `cycles` at `rate` after that time."""
+    begin = RELEASE if start is None else 0.0
+    stop = float(f"{begin + cycles / rate:.6g}")
+    step = 1 / (rate * steps)
+    analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
+    path = simulate(corner, title, vco_deck(corner, title, vctrl, analysis, saved, start=start))
+    return path, stop, begin
+
+
+def run_vco(corner, title, vctrl, cycles, rate, saved="v(out_i) v(out_q)", steps=FINE_STEPS, start=None):
+    path, stop, begin = transient(corner, title, vctrl, cycles, rate, saved, steps, start)
+    scale, values = read_wrdata(path, len(saved.split()), stop=stop)
+    record = Record(scale, values, begin)
+    account(record, rate)
+    return record
+
+
+def account(record, rate):
+    """Add one run's time steps and simulated cycles to the bench's cost."""
+    try:
+        rate = frequency(record.scale, record.values[0], start=record.begin)
+    except MeasureError:
+        pass
+    COST["runs"] += 1
+    COST["steps"] += len(record.scale)
+    COST["cycles"] += (record.scale[-1] - record.scale[0]) * rate
+
+
+def ring_of(record):
+    """The whole cycles of out_i after the outputs are let go, judged over the last fifteen."""
+    scale, first, second = record.scale, record.values[0], record.values[1]
+    crossings, swings = cycle_swings(scale, first, record.begin)
+    if len(crossings) < 3:
+        raise MeasureError(f"{max(len(crossings) - 1, 0)} whole cycles after the outputs are let go, at least 2 are needed")
+    last = crossings[-min(len(crossings), LAST_CYCLES + 1):]
+    f_hz = (len(last) - 1) / (last[-1] - last[0])
+    state, change = envelope_trend(swings) if len(swings) >= JUDGED_CYCLES else ("too short to judge", math.nan)
+    return Ring(crossings, swings, f_hz, state, change, next_start(scale, first, second, crossings, swings))
+
+
+def next_start(scale, first, second, crossings, swings):
+    """Both outputs at the last peak of out_i, their swings carried to the level that the envelope approaches."""
+    grid = np.linspace(crossings[-2], crossings[-1], 256, endpoint=False)
+    cycle_i, cycle_q = np.interp(grid, scale, first), np.interp(grid, scale, second)
+    peak = int(np.argmax(cycle_i))
+    ratio = settled_level(swings) / swings[-1]
+    middle_i, middle_q = float(np.mean(cycle_i)), float(np.mean(cycle_q))
+    return Start(middle_i + ratio * (cycle_i[peak] - middle_i), middle_q + ratio * (cycle_q[peak] - middle_q))
+
+
 # Control voltage search
 
 def tuning_curve(corner):
@@ -128,53 +232,109 @@ def tuning_curve(corner):
     return controls, steps
 
 
-def transient(corner, title, vctrl, cycles, expected, saved="v(out_i) v(out_q)"):
-    stop = float(f"{RELEASE + cycles / expected:.6g}")
-    step = 1 / (expected * 200)
-    analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
-    path = simulate(corner, title, vco_deck(corner, title, vctrl, analysis, saved))
-    return path, stop
+def _softplus(value):
+    return np.logaddexp(0.0, value)
 
 
-def probe(corner, title, vctrl, expected):
-    """Frequency at one control voltage, from a short run; a lower frequency than expected gets one longer run."""
-    for stretch in (1, 4):
-        path, stop = transient(corner, f"{title}_{stretch}", vctrl, 6 * stretch, expected)
-        scale, (first, _) = read_wrdata(path, 2, stop=stop)
-        try:
-            return frequency(scale, first, start=RELEASE + 1 / expected)
-        except MeasureError:
-            say(f"{title}: fewer cycles than expected at {vctrl:.4f} V, trying a longer run")
-    raise MeasureError(f"no oscillation at vctrl = {vctrl:.4f} V")
+class TuningLaw:
+    """ln f = offset + scale ln K, with K in the EKV form of the swept step vg2 - vg1o.
+
+    The scale starts at one and is refitted from two settled runs whose gains lie apart.
+    """
+
+    def __init__(self, controls, steps, n_ut):
+        rising = np.flatnonzero(np.diff(steps) > 1e-4)
+        if len(rising) < 10:
+            raise MeasureError("vg2 does not follow the control voltage")
+        low, high = rising[0], rising[-1] + 1
+        self.controls = np.asarray(controls[low:high + 1], float)
+        self.steps = np.maximum.accumulate(steps[low:high + 1])
+        self.n_ut = n_ut
+        self.scale = 1.0
+        self.points = []
+
+    def log_gain(self, step):
+        first = math.log(math.expm1(math.sqrt(INVERSION_M1)))
+        return 2 * (np.log(_softplus(first + np.asarray(step, float) / (2 * self.n_ut))) - math.log(_softplus(first)))
+
+    def gain_at(self, vctrl):
+        return float(self.log_gain(np.interp(vctrl, self.controls, self.steps)))
+
+    def learn(self, vctrl, f_hz):
+        point = (self.gain_at(vctrl), math.log(f_hz))
+        apart = [known for known in self.points if abs(known[0] - point[0]) > 0.02]
+        if apart:
+            scale = (point[1] - apart[-1][1]) / (point[0] - apart[-1][0])
+            if 0.5 < scale < 2:
+                self.scale = scale
+        self.points.append(point)
+
+    def control_for(self, target, vctrl=None, f_hz=None):
+        """The control voltage for `target`, from one measured point, or from a guessed top before any."""
+        known_gain, known_f = (0.0, GUESS_TOP) if vctrl is None else (self.gain_at(vctrl), f_hz)
+        wanted = known_gain + math.log(target / known_f) / self.scale
+        gains = self.log_gain(self.steps)
+        if vctrl is not None and not gains[0] < wanted < gains[-1] and vctrl in (self.controls[0], self.controls[-1]):
+            raise MeasureError(f"{target:g} Hz lies outside the tuning range: {f_hz:.5g} Hz at vctrl = {vctrl:.4f} V")
+        step = np.interp(wanted, gains, self.steps)
+        return float(np.interp(step, self.steps, self.controls))
 
 
 def find_setting(corner, target):
-    """The control voltage for `target` Hz, within 5%, by log-linear steps along the tuning curve."""
-    controls, steps = tuning_curve(corner)
-    rising = np.flatnonzero(np.diff(steps) > 1e-4)
-    if len(rising) < 10:
-        raise MeasureError("vg2 does not follow the control voltage")
-    low, high = rising[0], rising[-1] + 1
-    controls, steps = controls[low:high + 1], np.maximum.accumulate(steps[low:high + 1])
-    top = probe(corner, "top", controls[-1], 1.5e6)
-    say(f"{corner.name}: {top / 1e6:.4g} MHz at vctrl = {controls[-1]:.4f} V, the top of the tuning curve")
-    slope = 1 / (SLOPE_FACTOR * corner.thermal_voltage)
-    known = (steps[-1], top)
-    wanted = steps[-1] + math.log(target / top) / slope
-    for attempt in range(ATTEMPTS):
-        vctrl = float(np.interp(wanted, steps, controls))
-        found = probe(corner, f"search{attempt}", vctrl, target)
-        reached = float(np.interp(vctrl, controls, steps))
-        say(f"{corner.name}: {found:.5g} Hz at vctrl = {vctrl:.4f} V")
-        if abs(found / target - 1) <= TOLERANCE:
-            return vctrl, found
-        if abs(reached - known[0]) > 1e-3 and found != known[1]:
-            slope = math.log(found / known[1]) / (reached - known[0])
-        if slope <= 0:
-            raise MeasureError("the frequency does not rise with the control voltage")
-        known = (reached, found)
-        wanted = reached + math.log(target / found) / slope
-    raise MeasureError(f"no control voltage gave {target:g} Hz within 5% in {ATTEMPTS} runs")
+    """(control voltage, tuning law, start for the measured run) for `target` Hz.
+
+    The first probe starts from the preset and every later one where the one before it ended, so
+    it settles within a few cycles. Only a probe whose envelope has settled can end the search.
+    """
+    law = TuningLaw(*tuning_curve(corner), SLOPE_FACTOR * corner.thermal_voltage)
+    vctrl, start, cycles = law.control_for(target), None, PROBE_CYCLES
+    for attempt in range(PROBES):
+        ring = ring_of(run_vco(corner, f"probe{attempt}", vctrl, cycles, target, steps=PROBE_STEPS, start=start))
+        error = ring.f_hz / target - 1
+        say(f"{corner.name}: probe at {vctrl:.4f} V, {ring.f_hz:.5g} Hz ({100 * error:+.2f}%) over the last "
+            f"{min(len(ring.swings), LAST_CYCLES)} of {len(ring.swings)} cycles, envelope {ring.state} ({ring.change:+.2f}% over ten)")
+        if ring.state == "settled":
+            law.learn(vctrl, ring.f_hz)
+            if abs(error) <= PROBE_TOLERANCE:
+                return vctrl, law, ring.next_start
+        vctrl, start, cycles = law.control_for(target, vctrl, ring.f_hz), ring.next_start, FOLLOW_CYCLES
+    raise MeasureError(f"no settled probe came within {100 * PROBE_TOLERANCE:g}% of {target:g} Hz in {PROBES} runs")
+
+
+def settled_run(corner, title, target, measured, saved):
+    """(control voltage, record, window, cycles before it) of a run at the setting.
+
+    The run starts from the last probe's state. Its window of `measured` whole cycles opens once
+    the envelope has changed by under 0.5% over ten cycles, and its frequency there must lie within
+    3% of the target, or the run is repeated from its own end at a corrected control voltage.
+    """
+    vctrl, law, start = find_setting(corner, target)
+    most = JUDGED_CYCLES + SETTLE_ALLOWANCE
+    for attempt in range(RUNS):
+        name = title if attempt == 0 else f"{title}_{attempt}"
+        record = run_vco(corner, name, vctrl, most + measured + 2, target, saved, FINE_STEPS, start)
+        ring = ring_of(record)
+        try:
+            opens = settled_cycle(ring.swings, min(most, len(ring.swings) - measured))
+        except MeasureError as error:
+            if attempt == RUNS - 1:
+                raise MeasureError(f"{name}: {error}, and the window needs {measured} cycles after that") from None
+            say(f"{corner.name}: {name} at {vctrl:.4f} V: {error}, running on from its end")
+            start = ring.next_start
+            continue
+
+        # Widen the window by most of a cycle at each end, since its crossings are taken at another level
+        margin = 0.4 / ring.f_hz
+        window = (ring.crossings[opens] - margin, ring.crossings[opens + measured] + margin)
+        f_hz = frequency(record.scale, record.values[0], measured, *window)
+        error = f_hz / target - 1
+        say(f"{corner.name}: {name} at {vctrl:.4f} V, settled after {opens} cycles, {f_hz:.5g} Hz ({100 * error:+.2f}%) "
+            f"over the next {measured}")
+        if abs(error) <= TOLERANCE:
+            return vctrl, record, window, opens
+        law.learn(vctrl, f_hz)
+        vctrl, start = law.control_for(target, vctrl, f_hz), ring.next_start
+    raise MeasureError(f"{title}: no run came within {100 * TOLERANCE:g}% of {target:g} Hz in {RUNS} runs")
 
 
 # Benches
@@ -182,109 +342,95 @@ def find_setting(corner, target):
 def bench_tune(corner, end):
     """Frequency at one end of the control range, reported only for a settled, sustained oscillation.
 
-    The run is doubled from 40 cycles up to 320 until the envelope changes by less than 0.5% over
-    ten cycles, so a slow ring is judged where it ends and not where it starts. A settled envelope
-    must lie above 25 mV. Every run after the first is sized by the frequency that the run before
-    found. A run at a guessed frequency that shows too few cycles is repeated, while one at a
-    measured frequency has a ring that died out. The guesses lie below the slowest corner's ends
-    (about 350 Hz and 1.17 MHz at ss_cold), so the first run is long enough at every corner: its
-    cost is set by the guess, at 200 steps a guessed cycle, so a faster oscillation only gets more
-    cycles in the same run.
+    The first run starts from the preset and lasts 40 cycles at a guessed frequency, below the
+    slowest corner's ends (about 350 Hz and 1.17 MHz at ss_cold), so it is long enough at every
+    corner. While the envelope still moves, the next run starts where the last one ended, with its
+    swing carried to the level that the envelope approaches, at the measured frequency. It lasts
+    40 cycles, and every later one twice as long as the one before, up to 320 cycles in all. A settled envelope must lie above 25 mV. A run at
+    a guessed frequency that shows too few cycles is repeated, while one at a measured frequency
+    has a ring that died out.
     """
     vctrl = 0.0 if end == "low" else corner.vdd
     rate = GUESS_LOW if end == "low" else GUESS_HIGH
-    wanted, measured = FIRST_CYCLES, False
+    wanted, total, start, measured = FIRST_CYCLES, 0, None, False
     for attempt in range(TUNE_RUNS):
-        path, stop = transient(corner, f"tune_{end}_{attempt}", vctrl, wanted + 2, rate)
-        scale, (first, _) = read_wrdata(path, 2, stop=stop)
-        swings = _swings(scale, first, RELEASE)
+        record = run_vco(corner, f"tune_{end}_{attempt}", vctrl, wanted + 2, rate, steps=TUNE_STEPS, start=start)
+        scale, first = record.scale, record.values[0]
+        crossings, swings = cycle_swings(scale, first, record.begin)
         if len(swings) < 0.9 * wanted:
 
             # A run sized by a measured frequency that shows too few cycles has a ring that died out
             if measured or (attempt and len(swings) < 2):
-                fall = f", falling from {1e3 * swings[0]:.1f} to {1e3 * swings[-1]:.1f} mV" if swings else ""
-                raise MeasureError(f"the oscillation is not sustained: it stops after {len(swings)} cycles{fall}")
+                fall = f", falling from {1e3 * swings[0]:.1f} to {1e3 * swings[-1]:.1f} mV" if len(swings) else ""
+                raise MeasureError(f"the oscillation is not sustained: it stops after {total + len(swings)} cycles{fall}")
             measured = len(swings) >= 2
-            rate = 0.9 * frequency(scale, first, start=RELEASE) if measured else rate / 8
+            rate = 0.9 * frequency(scale, first, start=record.begin) if measured else rate / 8
             say(f"{corner.name}: {len(swings)} whole cycles, running again at {rate:.4g} Hz")
             continue
 
-        # Judge the envelope, and double the run while it still moves
+        # Judge the envelope, and run on while it still moves
+        total += len(swings)
         state, change = envelope_trend(swings)
         recent = float(np.mean(swings[-5:]))
-        say(f"{corner.name}: {len(swings)} cycles, {1e3 * recent:.1f} mV over the last five, {change:+.2f}% over ten cycles, {state}")
-        if state == "settled" or wanted >= MOST_CYCLES or (state == "decaying" and recent < FLOOR):
+        say(f"{corner.name}: {len(swings)} cycles ({total} in all), {1e3 * recent:.1f} mV over the last five, "
+            f"{change:+.2f}% over ten cycles, {state}")
+        if state == "settled" or total >= MOST_CYCLES or (state == "decaying" and recent < FLOOR):
             break
-        wanted, rate, measured = 2 * wanted, _late_frequency(scale, first), True
+        ring = ring_of(record)
+        wanted = min(wanted if start is None else 2 * wanted, MOST_CYCLES - total)
+        rate, start, measured = ring.f_hz, ring.next_start, True
     else:
         raise MeasureError(f"no judgement of the envelope in {TUNE_RUNS} runs, {len(swings)} whole cycles in the last")
 
     print(f"amplitude_last_mv = {1e3 * recent:.4g}")
     print(f"envelope_change_pct = {change:.4g}")
-    print(f"cycles_run = {len(swings)}")
+    print(f"cycles_run = {total}")
     late = swings[len(swings) // 2:]
-    trend = (f"{1e3 * recent:.1f} mV, {change:+.2f}% over the last ten of {len(swings)} cycles, "
+    trend = (f"{1e3 * recent:.1f} mV, {change:+.2f}% over the last ten of {total} cycles, "
              f"{1e3 * min(late):.1f} to {1e3 * max(late):.1f} mV over the last {len(late)}")
     if state == "decaying" or recent < FLOOR:
         raise MeasureError(f"the oscillation is not sustained: {trend}")
     if state == "growing":
         raise MeasureError(f"the oscillation is not settled: {trend}")
-    print(f"f_hz = {_late_frequency(scale, first):.6g}")
+    print(f"f_hz = {_late_frequency(scale, first, crossings):.6g}")
 
 
-def _late_frequency(scale, values):
-    """Frequency over the second half of the whole cycles after the preset.
+def _late_frequency(scale, values, crossings):
+    """Frequency over the second half of the whole cycles of the last run.
 
     The preset can start the ring several times larger than it settles, and crossings judged on
     the whole record would then miss the small late cycles.
     """
-    keep = scale >= RELEASE
-    late = values[keep][len(values[keep]) // 2:]
-    crossings = rising_crossings(scale[keep], values[keep], level=float(np.mean(late)), hysteresis=0.05)
     if len(crossings) < 6:
-        raise MeasureError(f"{max(len(crossings) - 1, 0)} whole cycles after the preset, at least 5 are needed")
+        raise MeasureError(f"{max(len(crossings) - 1, 0)} whole cycles in the last run, at least 5 are needed")
     return frequency(scale, values, start=crossings[len(crossings) // 2])
 
 
-def _swings(scale, values, start):
-    """Half swings of the whole cycles after start.
-
-    Cycles are counted about the mean of the later half, because the first swing after the
-    preset can be large and lopsided while the ring settles about an offset mean.
-    """
-    keep = scale >= start
-    late = values[keep][len(values[keep]) // 2:]
-    crossings = rising_crossings(scale[keep], values[keep], level=float(np.mean(late)), hysteresis=0.05)
-    return [_half_swing(scale, values, first, last) for first, last in zip(crossings[:-1], crossings[1:])]
-
-
-def settled_run(corner, title, target, settle, measured, saved):
-    """The saved vectors at the target setting, and the time after the settling cycles."""
-    vctrl, _ = find_setting(corner, target)
-    path, stop = transient(corner, title, vctrl, settle + measured, target, saved)
-    scale, values = read_wrdata(path, len(saved.split()), stop=stop)
-    return vctrl, scale, values, RELEASE + settle / target
-
-
-def output_figures(scale, first, second, cycles=None, start=None):
+def output_figures(scale, first, second, cycles=None, start=None, stop=None):
     """Frequency of out_i and the peak amplitudes of both outputs, over the same span of whole cycles."""
-    amplitudes = [1e3 * amplitude(scale, values, cycles, start) for values in (first, second)]
-    return {"f_hz": frequency(scale, first, cycles, start), "amplitude_i_mv": amplitudes[0], "amplitude_q_mv": amplitudes[1],
-            "amplitude_mv": min(amplitudes)}
+    amplitudes = [1e3 * amplitude(scale, values, cycles, start, stop) for values in (first, second)]
+    return {"f_hz": frequency(scale, first, cycles, start, stop), "amplitude_i_mv": amplitudes[0],
+            "amplitude_q_mv": amplitudes[1], "amplitude_mv": min(amplitudes)}
 
 
-def thd_figures(scale, first, second, vg2, start):
-    """Distortion of both outputs, their amplitudes and the ripple of vg2 at the fundamental."""
-    figures = output_figures(scale, first, second, start=start)
-    figures["thd_i_dbc"], figures["thd_q_dbc"] = (thd(scale, values, start=start) for values in (first, second))
+def thd_figures(scale, first, second, vg2, start, stop=None, cycles=None):
+    """Distortion of both outputs with their second to fifth harmonics, their amplitudes and the ripple of vg2."""
+    figures = output_figures(scale, first, second, cycles, start, stop)
+    for name, values in (("i", first), ("q", second)):
+        figures[f"thd_{name}_dbc"] = thd(scale, values, cycles, start, stop)
+        orders = range(2, 6)
+        for order, level in zip(orders, harmonic_levels(scale, values, orders, cycles, start, stop)):
+            figures[f"h{order}_{name}_dbc"] = level
     figures["thd_dbc"] = max(figures["thd_i_dbc"], figures["thd_q_dbc"])
-    figures["vg2_ripple_mv"] = 1e3 * fundamental_amplitude(scale, first, vg2, start=start)
+    figures["vg2_ripple_mv"] = 1e3 * fundamental_amplitude(scale, first, vg2, cycles, start, stop)
     return figures
 
 
 def bench_thd(corner, target):
-    vctrl, scale, (first, second, vg2), start = settled_run(corner, "thd", target, 10, 30, "v(out_i) v(out_q) v(xvco.vg2)")
-    return {"vctrl_v": vctrl, **thd_figures(scale, first, second, vg2, start)}
+    measured = 30
+    vctrl, record, (start, stop), opens = settled_run(corner, "thd", target, measured, "v(out_i) v(out_q) v(xvco.vg2)")
+    figures = thd_figures(record.scale, *record.values, start=start, stop=stop, cycles=measured)
+    return {"vctrl_v": vctrl, **figures, "f_error_pct": 100 * (figures["f_hz"] / target - 1), "settle_cycles": opens}
 
 
 def sequencer_sources():
@@ -308,30 +454,52 @@ def sequencer_sources():
 
 
 def top_run(corner, title, target, span, saved):
-    """The setting, the scale, the preset and the saved vectors of cauvo_top, run until `span` after pd falls."""
-    vctrl, _ = find_setting(corner, target)
+    """The setting, the scale, the preset and the saved vectors of cauvo_top, run until `span` after pd falls.
+
+    The frequency of the first saved vector over the last ten whole cycles is printed, and it must
+    lie within 3% of the target, or the run is repeated at a corrected control voltage.
+    """
+    vctrl, law, _ = find_setting(corner, target)
     stop = float(f"{PD_FALLS + span:.6g}")
-    step = 1 / (target * 200)
-    deck = vco_deck(corner, title, vctrl, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"{saved} v(xdut.preset)", top=True,
-                    sources=sequencer_sources())
-    scale, (*values, preset) = read_wrdata(simulate(corner, title, deck), 1 + len(saved.split()), stop=stop)
-    return vctrl, scale, preset, values
+    step = 1 / (target * FINE_STEPS)
+    for attempt in range(RUNS):
+        name = title if attempt == 0 else f"{title}_{attempt}"
+        deck = vco_deck(corner, name, vctrl, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"{saved} v(xdut.preset)", top=True,
+                        sources=sequencer_sources())
+        scale, (*values, preset) = read_wrdata(simulate(corner, name, deck), 1 + len(saved.split()), stop=stop)
+        release = released(scale, preset, corner.vdd)
+        account(Record(scale, values, release), target)
+        f_hz = frequency(scale, values[0], LAST_CYCLES, start=release)
+        error = f_hz / target - 1
+        say(f"{corner.name}: {name} at {vctrl:.4f} V, {f_hz:.5g} Hz ({100 * error:+.2f}%) over the last {LAST_CYCLES} cycles")
+        if abs(error) <= TOLERANCE:
+            print(f"f_hz = {f_hz:.6g}")
+            print(f"f_error_pct = {100 * error:.4g}")
+            return vctrl, scale, preset, values
+        law.learn(vctrl, f_hz)
+        vctrl = law.control_for(target, vctrl, f_hz)
+    raise MeasureError(f"{title}: no run came within {100 * TOLERANCE:g}% of {target:g} Hz in {RUNS} runs")
 
 
 def bench_oscillation(corner, target):
-    """Frequency, amplitudes and quadrature error of cauvo_top, 30 cycles after the sequencer releases the preset."""
+    """Amplitudes and quadrature of cauvo_top, 30 cycles after the sequencer releases the preset."""
     settle, measured = 30, 10
     vctrl, scale, preset, (first, second) = top_run(corner, "oscillation", target,
                                                     RELEASE_LATEST + (settle + measured + 2) / target, "v(out_i) v(out_q)")
     start = released(scale, preset, corner.vdd) + settle / target
-    return {"vctrl_v": vctrl, **output_figures(scale, first, second, measured, start),
-            "quadrature_error_deg": quadrature_error(scale, first, second, measured, start)}
+    figures = output_figures(scale, first, second, measured, start)
+    del figures["f_hz"]
+    return {"vctrl_v": vctrl, **figures, "quadrature_error_deg": quadrature_error(scale, first, second, measured, start),
+            "quadrature_phase_deg": quadrature_phase(scale, first, second, measured, start)}
 
 
 def bench_supply(corner, target):
-    vctrl, scale, (first, current), start = settled_run(corner, "supply", target, 10, 20, "v(out_i) i(vsupply)")
-    return {"vctrl_v": vctrl, "f_hz": frequency(scale, first, cycles=10, start=start),
-            "current_ua": -1e6 * cycle_mean(scale, first, current, cycles=10, start=start)}
+    measured = 10
+    vctrl, record, (start, stop), opens = settled_run(corner, "supply", target, measured, "v(out_i) v(out_q) i(vsupply)")
+    first, _, current = record.values
+    f_hz = frequency(record.scale, first, measured, start, stop)
+    return {"vctrl_v": vctrl, "f_hz": f_hz, "f_error_pct": 100 * (f_hz / target - 1), "settle_cycles": opens,
+            "current_ua": -1e6 * cycle_mean(record.scale, first, current, measured, start, stop)}
 
 
 def wakeup_figures(scale, preset, first, second, vpre, vcm, vdd, later, settled_cycles=10):
@@ -380,20 +548,26 @@ def main(argv=None):
     parser.add_argument("--end", choices=["low", "high"], help="tune: the end of the control range")
     parser.add_argument("--target", type=float, help="the frequency setting in Hz")
     args = parser.parse_args(argv)
+    status = 0
     try:
         corner = Corner.from_environment()
         if args.bench == "tune":
             bench_tune(corner, args.end)
-            return 0
-        if args.target is None:
+        elif args.target is None:
             raise MeasureError(f"{args.bench} needs --target")
-        function = {"thd": bench_thd, "oscillation": bench_oscillation, "supply": bench_supply, "wakeup": bench_wakeup}[args.bench]
-        for key, value in function(corner, args.target).items():
-            print(f"{key} = {value:.6g}")
+        else:
+            function = {"thd": bench_thd, "oscillation": bench_oscillation, "supply": bench_supply, "wakeup": bench_wakeup}[args.bench]
+            for key, value in function(corner, args.target).items():
+                print(f"{key} = {value:.6g}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+
+    # Report the cost of the transient runs
+    print(f"transient_runs = {COST['runs']}")
+    print(f"simulated_cycles = {COST['cycles']:.1f}")
+    print(f"time_steps = {COST['steps']}")
+    return status
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import pytest
 
 from measure import (MeasureError, amplitude, cycle_mean, envelope_at, envelope_trend, frequency, fundamental_amplitude,
                      linear_range, quadrature_error, read_wrdata, rising_crossings, thd)
+from measure.signal import cycle_swings, harmonic_levels, quadrature_phase, settled_cycle, settled_level
 from measure.plot import main as plot_main
 from measure.post import linear_range_figures, main as post_main, range_change
 from measure import vcobench
@@ -461,26 +462,61 @@ def test_plot_takes_the_outputs_from_a_longer_file(tmp_path):
     assert not (tmp_path / "cut.png").exists()
 
 
-# Tuning-end runs on a stand-in for ngspice
+# Stand-in for ngspice: a ring whose envelope and frequency follow given laws
 
 RING_HZ = 566.0
+MIDDLE = 0.6
+
+
+def settling(final, first, tau):
+    """An envelope that approaches final with a time constant of tau cycles, from first or from where a run starts it."""
+    return lambda cycle, begun, elapsed: final + ((first if begun is None else begun) - final) * np.exp(-cycle / tau)
+
+
+def geometric(first, ratio):
+    return lambda cycle, begun, elapsed: (first if begun is None else begun) * ratio ** cycle
+
+
+def stopping(first, ratio, after):
+    """A geometric envelope that drops to nothing `after` cycles from the first release."""
+    return lambda cycle, begun, elapsed: np.where(cycle + elapsed < after, (first if begun is None else begun) * ratio ** cycle, 0.0)
 
 
 @pytest.fixture
 def ring(tmp_path, monkeypatch):
-    """Make bench_tune run on a synthetic ring whose amplitude in each cycle is envelope(cycle)."""
+    """Make the benches run on a synthetic ring: out_i, out_q leading it by 90 degrees, and vg2.
+
+    A run from the preset starts at phase zero, and a run from a settled start at the peak of out_i
+    with the swing that the start gives. frequency(vctrl, swing) sets the instantaneous frequency.
+    """
     runs = []
 
-    def use(envelope, offset=lambda cycle: 0.0):
-        def transient(corner, title, vctrl, cycles, expected, saved=None):
-            stop = float(f"{vcobench.RELEASE + cycles / expected:.6g}")
-            times = np.linspace(0, stop, int(cycles * RING_HZ / expected * 100) + 101)
-            phase = np.maximum(times - vcobench.RELEASE, 0) * RING_HZ
-            values = 0.6 + offset(phase) + envelope(phase) * np.sin(2 * np.pi * phase)
+    def use(envelope, frequency_of=lambda vctrl, swing: RING_HZ, offset=(0.0, 0.0), clock=lambda vctrl: RING_HZ):
+        elapsed = [0.0]
+
+        def transient(corner, title, vctrl, cycles, rate, saved="v(out_i) v(out_q)", steps=200, start=None):
+            begin = vcobench.RELEASE if start is None else 0.0
+            stop = float(f"{begin + cycles / rate:.6g}")
+            times = np.linspace(0, stop, int(cycles * clock(vctrl) / rate * 100) + 101)
+            after = np.maximum(times - begin, 0)
+            final, extra = offset
+            middle = MIDDLE + final + (extra * np.exp(-after * clock(vctrl)) if start is None else 0.0)
+            begun = None if start is None else start.out_i - MIDDLE - final
+            swing = envelope(after * clock(vctrl), begun, elapsed[0])
+
+            # Integrate the phase, since the frequency follows the swing
+            rates = np.array([frequency_of(vctrl, value) for value in np.broadcast_to(swing, times.shape)])
+            phase = np.concatenate([[0.0], np.cumsum(np.diff(times) * (rates[1:] + rates[:-1]) / 2)])
+            phase = phase - np.interp(begin, times, phase) + (0.25 if start is not None else 0.0)
+            columns = {"v(out_i)": middle + swing * np.sin(2 * np.pi * phase),
+                       "v(out_q)": middle + swing * np.sin(2 * np.pi * phase + np.pi / 2),
+                       "v(xvco.vg2)": 0.45 + 0.001 * np.sin(2 * np.pi * phase)}
+            vectors = [columns[name] for name in saved.split()]
             path = tmp_path / f"{title}.txt"
-            np.savetxt(path, np.column_stack([times, values, times, values]), fmt=" %.10e ")
-            runs.append(cycles)
-            return path, stop
+            np.savetxt(path, np.column_stack([part for values in vectors for part in (times, values)]), fmt=" %.10e ")
+            elapsed[0] += float(phase[-1]) if start is not None else max(float(phase[-1]), 0.0)
+            runs.append((title, cycles, start is not None, vctrl))
+            return path, stop, begin
 
         monkeypatch.setattr(vcobench, "transient", transient)
         return runs
@@ -500,18 +536,26 @@ def _tune(capsys):
 
 
 def test_tune_waits_for_a_slow_ring_to_settle(ring, capsys):
-    runs = ring(lambda cycle: 0.097 + 0.025 * np.exp(-cycle / 30))
+    runs = ring(settling(0.097, 0.122, 30))
     figures, error = _tune(capsys)
     assert error is None
-    assert runs == [42, 82, 162]
+    assert [run[1] for run in runs][:2] == [42, 42]
+    assert all(run[2] for run in runs[1:])
     assert figures["f_hz"] == pytest.approx(RING_HZ, rel=1e-3)
-    assert figures["amplitude_last_mv"] == pytest.approx(97, abs=0.2)
+    assert figures["amplitude_last_mv"] == pytest.approx(97, abs=0.5)
     assert abs(figures["envelope_change_pct"]) < 0.5
-    assert figures["cycles_run"] >= 160
+
+
+def test_tune_settled_start_saves_cycles_on_a_slow_ring(ring, capsys):
+    runs = ring(settling(0.097, 0.122, 30))
+    figures, error = _tune(capsys)
+    assert error is None
+    assert figures["cycles_run"] < 160
+    assert len(runs) <= 3
 
 
 def test_tune_reads_the_frequency_of_a_ring_that_starts_large(ring, capsys):
-    ring(lambda cycle: 0.07 + 0.3 * np.exp(-cycle / 3))
+    ring(settling(0.07, 0.37, 3))
     figures, error = _tune(capsys)
     assert error is None
     assert figures["f_hz"] == pytest.approx(RING_HZ, rel=1e-3)
@@ -519,7 +563,7 @@ def test_tune_reads_the_frequency_of_a_ring_that_starts_large(ring, capsys):
 
 
 def test_tune_counts_a_ring_that_settles_about_an_offset_mean(ring, capsys):
-    ring(lambda cycle: 0.04 + 0.2 * np.exp(-cycle / 3), lambda cycle: -0.05 + 0.25 * np.exp(-cycle))
+    ring(settling(0.04, 0.24, 3), offset=(-0.05, 0.25))
     figures, error = _tune(capsys)
     assert error is None
     assert figures["f_hz"] == pytest.approx(RING_HZ, rel=1e-3)
@@ -527,41 +571,41 @@ def test_tune_counts_a_ring_that_settles_about_an_offset_mean(ring, capsys):
 
 
 def test_tune_fails_a_ring_that_still_falls(ring, capsys):
-    runs = ring(lambda cycle: 0.1 * (0.987 ** 0.2) ** cycle)
+    runs = ring(geometric(0.1, 0.987 ** 0.2))
     figures, error = _tune(capsys)
     assert "not sustained" in error
-    assert runs[-1] == 322
-    assert 316 <= figures["cycles_run"] <= 322
+    assert 300 <= figures["cycles_run"] <= 322
     assert figures["envelope_change_pct"] == pytest.approx(100 * (0.987 ** 2 - 1), abs=0.05)
     assert "f_hz" not in figures
+    assert sum(run[1] for run in runs) < 2 * 322
 
 
 def test_tune_fails_a_dying_ring_early(ring, capsys):
-    runs = ring(lambda cycle: 0.12 * 0.99 ** cycle)
+    runs = ring(geometric(0.12, 0.99))
     figures, error = _tune(capsys)
     assert "not sustained" in error
-    assert runs == [42, 82, 162]
     assert figures["amplitude_last_mv"] < 25
+    assert figures["cycles_run"] < 320
     assert "f_hz" not in figures
 
 
 def test_tune_fails_a_ring_that_stops(ring, capsys):
-    ring(lambda cycle: np.where(cycle < 20, 0.12, 0.0))
+    ring(stopping(0.12, 1.0, 20))
     figures, error = _tune(capsys)
     assert "not sustained" in error and "stops after" in error
-    assert figures == {}
+    assert "f_hz" not in figures
 
 
 def test_tune_fails_a_ring_that_stops_in_a_longer_run(ring, capsys):
-    runs = ring(lambda cycle: np.where(cycle < 60, 0.12 * 0.995 ** cycle, 0.0))
+    runs = ring(stopping(0.12, 0.995, 60))
     figures, error = _tune(capsys)
-    assert "stops after 58 cycles" in error
-    assert runs == [42, 82]
-    assert figures == {}
+    assert "stops after" in error
+    assert len(runs) == 2 and runs[1][2]
+    assert "f_hz" not in figures
 
 
 def test_tune_fails_a_growing_ring_as_not_settled(ring, capsys):
-    ring(lambda cycle: 0.05 * 1.001 ** cycle)
+    ring(geometric(0.05, 1.001))
     figures, error = _tune(capsys)
     assert "not settled" in error
     assert figures["envelope_change_pct"] == pytest.approx(100 * (1.001 ** 10 - 1), abs=0.02)
@@ -569,8 +613,200 @@ def test_tune_fails_a_growing_ring_as_not_settled(ring, capsys):
 
 
 def test_tune_fails_a_small_settled_ring(ring, capsys):
-    ring(lambda cycle: np.full_like(cycle, 0.02))
+    ring(lambda cycle, begun, elapsed: np.full_like(cycle, 0.02))
     figures, error = _tune(capsys)
     assert "not sustained" in error
     assert figures["amplitude_last_mv"] == pytest.approx(20, abs=0.1)
-    assert figures["cycles_run"] > 40
+    assert figures["cycles_run"] >= 40
+
+
+# Settled window
+
+def _ring_swings(final, first, tau, cycles):
+    return final + (first - final) * np.exp(-np.arange(cycles) / tau)
+
+
+def test_window_opens_only_after_a_slow_envelope_settles():
+    swings = _ring_swings(0.173, 0.120, 20, 200)
+    opens = settled_cycle(swings, 200)
+
+    # The mean of the last five against the five ten cycles before must first fall under 0.5% here
+    changes = [100 * abs(np.mean(swings[end - 5:end]) / np.mean(swings[end - 15:end - 10]) - 1) for end in range(15, 200)]
+    assert opens == 15 + next(index for index, change in enumerate(changes) if change < 0.5)
+    assert swings[opens] > 0.99 * 0.173
+    assert swings[10] < 0.92 * 0.173
+
+
+def test_window_opens_at_once_on_a_settled_start():
+    assert settled_cycle(np.full(60, 0.15), 40) == 15
+
+
+def test_window_that_never_opens_fails():
+    with pytest.raises(MeasureError, match="does not settle within 40 cycles"):
+        settled_cycle(_ring_swings(0.173, 0.05, 40, 200), 40)
+    with pytest.raises(MeasureError, match="does not settle"):
+        settled_cycle(0.1 * 1.002 ** np.arange(100), 100)
+    with pytest.raises(MeasureError):
+        settled_cycle(np.full(14, 0.1), 40)
+
+
+@pytest.mark.parametrize("swings", [np.r_[np.full(30, 0.1), np.nan], np.r_[0.0, np.full(30, 0.1)], np.full((30, 2), 0.1)])
+def test_window_refuses_bad_swings(swings):
+    with pytest.raises(MeasureError):
+        settled_cycle(swings, 40)
+
+
+def test_settled_level_of_a_geometric_approach():
+    swings = _ring_swings(0.173, 0.120, 20, 40)
+    assert settled_level(swings) == pytest.approx(0.173, rel=2e-3)
+    assert settled_level(np.full(20, 0.1)) == pytest.approx(0.1)
+    assert settled_level(0.1 * 0.9 ** np.arange(40)) == pytest.approx(0.7 * np.mean(0.1 * 0.9 ** np.arange(35, 40)))
+
+
+# Setting search on a synthetic tuning law
+
+TOP_HZ = 1.2e6
+N_UT = 0.036
+DRIFT_GAIN = 0.5
+
+
+def _law(vctrl):
+    return -0.3 + 0.3 * min(max(vctrl, 0.0), 1.0)
+
+
+def _settled_hz(vctrl):
+    return TOP_HZ * math.exp(_law(vctrl) / N_UT)
+
+
+@pytest.fixture
+def setting(ring, tmp_path, monkeypatch):
+    """A VCO whose settled frequency follows an exponential law that the search does not know beforehand.
+
+    Its frequency is low by DRIFT_GAIN times the envelope's shortfall, so it drifts while the
+    envelope settles from the preset.
+    """
+    controls = np.round(np.arange(0, 1.8001, 0.01), 4)
+    monkeypatch.setattr(vcobench, "tuning_curve", lambda corner: (controls, np.array([_law(value) for value in controls])))
+
+    def use(envelope, final=0.15):
+        return ring(envelope, lambda vctrl, swing: _settled_hz(vctrl) * (1 + DRIFT_GAIN * (swing / final - 1)), clock=_settled_hz)
+
+    return use
+
+
+CORNER = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, thermal_voltage=vcobench.BOLTZMANN_OVER_Q * 300.15)
+
+
+def test_probe_inside_the_transient_is_not_accepted(setting, tmp_path):
+    runs = setting(settling(0.15, 0.09, 15))
+    vctrl, law, start = vcobench.find_setting(CORNER, 1e5)
+    assert _settled_hz(vctrl) == pytest.approx(1e5, rel=0.012)
+    assert len(runs) >= 2 and runs[-1][2]
+
+    # The first probe's late frequency still drifts with its envelope, so it alone can't end the search
+    scale, values = read_wrdata(tmp_path / "probe0.txt", 2)
+    assert vcobench.ring_of(vcobench.Record(scale, values, vcobench.RELEASE)).state != "settled"
+
+
+def test_early_frequency_on_target_is_not_taken(setting, tmp_path, monkeypatch):
+    """The first probe ends within 1% of the target while its envelope still falls, and settles more than 3% slow."""
+    monkeypatch.setattr(vcobench, "GUESS_TOP", _settled_hz(1.0) * 0.99)
+    runs = setting(settling(0.15, 0.2, 25))
+    vctrl, _, _ = vcobench.find_setting(CORNER, 1e5)
+    scale, values = read_wrdata(tmp_path / "probe0.txt", 2)
+    first = vcobench.ring_of(vcobench.Record(scale, values, vcobench.RELEASE))
+    assert first.f_hz == pytest.approx(1e5, rel=0.01)
+    assert first.state == "decaying"
+    assert _settled_hz(runs[0][3]) < 0.97e5
+    assert _settled_hz(vctrl) == pytest.approx(1e5, rel=0.012)
+
+
+def test_settled_run_window_and_frequency(setting):
+    setting(settling(0.15, 0.09, 15))
+    vctrl, record, (start, stop), opens = vcobench.settled_run(CORNER, "thd", 1e5, 30, "v(out_i) v(out_q) v(xvco.vg2)")
+    assert opens >= vcobench.JUDGED_CYCLES
+    assert frequency(record.scale, record.values[0], 30, start, stop) == pytest.approx(1e5, rel=0.03)
+    crossings, swings = cycle_swings(record.scale, record.values[0], record.begin)
+    assert envelope_trend(swings[:opens])[0] == "settled"
+    figures = vcobench.thd_figures(record.scale, *record.values, start=start, stop=stop, cycles=30)
+    assert figures["amplitude_mv"] == pytest.approx(150, rel=0.01)
+
+
+def test_settled_run_fails_when_the_envelope_never_settles(setting):
+    setting(geometric(0.05, 1.003))
+    with pytest.raises(MeasureError, match="settle"):
+        vcobench.settled_run(CORNER, "thd", 1e5, 30, "v(out_i) v(out_q) v(xvco.vg2)")
+
+
+def test_setting_out_of_range_fails(setting):
+    setting(settling(0.15, 0.15, 15))
+    with pytest.raises(MeasureError, match="outside the tuning range|no settled probe"):
+        vcobench.find_setting(CORNER, 5e6)
+
+
+# Signed quadrature
+
+def test_quadrature_phase_is_positive_when_the_second_leads():
+    scale = np.linspace(0, 12 / TONE_HZ, 9601)
+    first, second = np.sin(2 * np.pi * TONE_HZ * scale), np.sin(2 * np.pi * TONE_HZ * scale + math.radians(89))
+    assert quadrature_phase(scale, first, second) == pytest.approx(89, abs=0.05)
+    assert quadrature_phase(scale, second, first) == pytest.approx(-89, abs=0.05)
+    assert quadrature_error(scale, first, second) == pytest.approx(1, abs=0.05)
+
+
+def test_quadrature_phase_of_the_synthetic_pairs(rich, quadrature):
+    scale, (first, second, _) = rich
+    assert quadrature_phase(scale, first, second) == pytest.approx(-(90 - Q_SKEW_DEG), abs=0.02)
+    assert quadrature_phase(scale, second, first) == pytest.approx(90 - Q_SKEW_DEG, abs=0.02)
+    scale, (first, second) = quadrature
+    assert quadrature_phase(scale, first, second) == pytest.approx(-92, abs=0.05)
+    assert quadrature_phase(scale, second, first) == pytest.approx(92, abs=0.05)
+
+
+def test_quadrature_phase_refuses_a_missing_fundamental(rich):
+    scale, (first, _, _) = rich
+    with pytest.raises(MeasureError, match="no fundamental"):
+        quadrature_phase(scale, first, np.full_like(first, 0.6))
+
+
+# Harmonic levels
+
+def test_harmonic_levels_of_both_outputs(rich):
+    scale, (first, second, vg2) = rich
+    levels = dict(zip(range(2, 6), harmonic_levels(scale, first, range(2, 6))))
+    for order, share, _ in I_HARMONICS:
+        if order <= 5:
+            assert levels[order] == pytest.approx(20 * math.log10(share), abs=0.05)
+    assert levels[4] < -80
+    figures = thd_figures(scale, first, second, vg2, start=2 / TONE_HZ)
+    assert figures["h2_q_dbc"] == pytest.approx(20 * math.log10(0.03), abs=0.05)
+    assert figures["h4_q_dbc"] == pytest.approx(20 * math.log10(0.01), abs=0.05)
+    assert figures["h3_q_dbc"] < -80
+    assert figures["h3_i_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.05)
+
+
+# Garbled or missing input
+
+def test_bench_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert vcobench.main(["thd", "--target", "1e5"]) == 1
+    assert "run this through signoff" in capsys.readouterr().err
+
+
+def test_setting_on_a_garbled_run_fails(setting, monkeypatch, tmp_path):
+    setting(settling(0.15, 0.15, 15))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text((CASES / "sine_garbled.txt").read_text())
+    monkeypatch.setattr(vcobench, "transient", lambda *args, **keywords: (garbled, 1e-3, 0.0))
+    with pytest.raises(MeasureError):
+        vcobench.find_setting(CORNER, 1e5)
+    monkeypatch.setattr(vcobench, "transient", lambda *args, **keywords: (tmp_path / "missing.txt", 1e-3, 0.0))
+    with pytest.raises(MeasureError, match="no such"):
+        vcobench.find_setting(CORNER, 1e5)
+
+
+def test_cycle_swings_refuse_unequal_vectors(rich):
+    scale, (first, _, _) = rich
+    with pytest.raises(MeasureError):
+        cycle_swings(scale, first[:-1])
