@@ -36,27 +36,33 @@ PRESET_LEAD = 100e-9
 # Steps a cycle, fewer where only the frequency is read
 FINE_STEPS = 200
 PROBE_STEPS = 50
+TUNE_STEPS = 120
 
 # Setting search and the settled window
 TOLERANCE = 0.03
-PROBE_TOLERANCE = 0.01
+PROBE_TOLERANCE = 0.05
 PROBES = 5
 RUNS = 3
 PROBE_CYCLES, FOLLOW_CYCLES = 40, 20
 JUDGED_CYCLES = SETTLE_SPAN + 5
-SETTLE_ALLOWANCE = 10
+SETTLE_ALLOWANCE = 5
 LAST_CYCLES = 10
 
-# Only the first guess rests on these, and every later run on measured frequencies
+# Almost every point of the sweep falls back on gmin stepping, so the search sweeps at 20 mV
+SWEEP_SPACING = 0.02
+
+# Only the first guesses rest on these, and every later run on measured frequencies
 GUESS_TOP = 1.4e6
 INVERSION_M1 = 0.1
+
+# The frequency moves about 15% less than the EKV form at n = 1.3 gives (thd_100k at tt)
+SLOPE_SCALE = 0.85
 
 # Sustained oscillation at the ends of the control range
 FLOOR = 0.025
 FIRST_CYCLES, MOST_CYCLES = 40, 320
 GUESS_LOW, GUESS_HIGH = 300.0, 1.0e6
 TUNE_RUNS = 6
-TUNE_STEPS = 200
 
 COST = {"runs": 0, "cycles": 0.0, "steps": 0}
 
@@ -218,14 +224,14 @@ def next_start(scale, first, second, crossings, swings):
 
 # Control voltage search
 
-def tuning_curve(corner):
+def tuning_curve(corner, spacing=0.01):
     """(vctrl, vg2 - vg1o) from a DC sweep of the control voltage over the bias and tuning blocks alone."""
     lines = ["* tuning", f".include {corner.header}", f".include {corner.netlist}", "",
              "vsupply vdd 0 {vdd}",
              "vcontrol vctrl 0 0",
              "xbias vbp vbpl vrefm vcm vpre vg1o vdd 0 cauvo_bias",
              "xtune vctrl vg1o vg2 vg2c vbp vdd 0 cauvo_tune",
-             "", ".control", "set num_threads=1", f"dc vcontrol 0 {corner.vdd:.4f} 0.01",
+             "", ".control", "set num_threads=1", f"dc vcontrol 0 {corner.vdd:.4f} {spacing:g}",
              "wrdata tuning.txt v(vg2)-v(vg1o)", ".endc", ".end", ""]
     path = simulate(corner, "tuning", "\n".join(lines))
     controls, (steps,) = read_wrdata(path, 1)
@@ -239,7 +245,7 @@ def _softplus(value):
 class TuningLaw:
     """ln f = offset + scale ln K, with K in the EKV form of the swept step vg2 - vg1o.
 
-    The scale starts at one and is refitted from two settled runs whose gains lie apart.
+    The scale is refitted from two settled runs whose gains lie apart.
     """
 
     def __init__(self, controls, steps, n_ut):
@@ -250,7 +256,7 @@ class TuningLaw:
         self.controls = np.asarray(controls[low:high + 1], float)
         self.steps = np.maximum.accumulate(steps[low:high + 1])
         self.n_ut = n_ut
-        self.scale = 1.0
+        self.scale = SLOPE_SCALE
         self.points = []
 
     def log_gain(self, step):
@@ -284,9 +290,12 @@ def find_setting(corner, target):
     """(control voltage, tuning law, start for the measured run) for `target` Hz.
 
     The first probe starts from the preset and every later one where the one before it ended, so
-    it settles within a few cycles. Only a probe whose envelope has settled can end the search.
+    it settles within a few cycles. Only a probe whose envelope has settled can end the search,
+    and the control voltage is corrected once more from its frequency. The step from there is
+    small enough that the law's error in it stays well inside the 3% that the measured run must
+    meet.
     """
-    law = TuningLaw(*tuning_curve(corner), SLOPE_FACTOR * corner.thermal_voltage)
+    law = TuningLaw(*tuning_curve(corner, SWEEP_SPACING), SLOPE_FACTOR * corner.thermal_voltage)
     vctrl, start, cycles = law.control_for(target), None, PROBE_CYCLES
     for attempt in range(PROBES):
         ring = ring_of(run_vco(corner, f"probe{attempt}", vctrl, cycles, target, steps=PROBE_STEPS, start=start))
@@ -295,9 +304,10 @@ def find_setting(corner, target):
             f"{min(len(ring.swings), LAST_CYCLES)} of {len(ring.swings)} cycles, envelope {ring.state} ({ring.change:+.2f}% over ten)")
         if ring.state == "settled":
             law.learn(vctrl, ring.f_hz)
-            if abs(error) <= PROBE_TOLERANCE:
-                return vctrl, law, ring.next_start
-        vctrl, start, cycles = law.control_for(target, vctrl, ring.f_hz), ring.next_start, FOLLOW_CYCLES
+        corrected = law.control_for(target, vctrl, ring.f_hz)
+        if ring.state == "settled" and abs(error) <= PROBE_TOLERANCE:
+            return corrected, law, ring.next_start
+        vctrl, start, cycles = corrected, ring.next_start, FOLLOW_CYCLES
     raise MeasureError(f"no settled probe came within {100 * PROBE_TOLERANCE:g}% of {target:g} Hz in {PROBES} runs")
 
 

@@ -686,7 +686,7 @@ def setting(ring, tmp_path, monkeypatch):
     envelope settles from the preset.
     """
     controls = np.round(np.arange(0, 1.8001, 0.01), 4)
-    monkeypatch.setattr(vcobench, "tuning_curve", lambda corner: (controls, np.array([_law(value) for value in controls])))
+    monkeypatch.setattr(vcobench, "tuning_curve", lambda corner, spacing=0.01: (controls, np.array([_law(value) for value in controls])))
 
     def use(envelope, final=0.15):
         return ring(envelope, lambda vctrl, swing: _settled_hz(vctrl) * (1 + DRIFT_GAIN * (swing / final - 1)), clock=_settled_hz)
@@ -710,6 +710,7 @@ def test_probe_inside_the_transient_is_not_accepted(setting, tmp_path):
 
 def test_early_frequency_on_target_is_not_taken(setting, tmp_path, monkeypatch):
     """The first probe ends within 1% of the target while its envelope still falls, and settles more than 3% slow."""
+    monkeypatch.setattr(vcobench, "SLOPE_SCALE", 1.0)
     monkeypatch.setattr(vcobench, "GUESS_TOP", _settled_hz(1.0) * 0.99)
     runs = setting(settling(0.15, 0.2, 25))
     vctrl, _, _ = vcobench.find_setting(CORNER, 1e5)
