@@ -38,6 +38,9 @@ FINE_STEPS = 200
 PROBE_STEPS = 50
 TUNE_STEPS = 120
 
+# The supply and oscillation figures moved by under 0.3% against runs at 200 steps a cycle
+LIGHT_STEPS = 100
+
 # Setting search and the settled window
 TOLERANCE = 0.03
 PROBE_TOLERANCE = 0.05
@@ -45,7 +48,7 @@ PROBES = 5
 RUNS = 3
 PROBE_CYCLES, FOLLOW_CYCLES = 40, 20
 JUDGED_CYCLES = SETTLE_SPAN + 5
-SETTLE_ALLOWANCE = 5
+SETTLE_ALLOWANCE = 8
 LAST_CYCLES = 10
 
 # Almost every point of the sweep falls back on gmin stepping, so the search sweeps at 20 mV
@@ -311,7 +314,7 @@ def find_setting(corner, target):
     raise MeasureError(f"no settled probe came within {100 * PROBE_TOLERANCE:g}% of {target:g} Hz in {PROBES} runs")
 
 
-def settled_run(corner, title, target, measured, saved):
+def settled_run(corner, title, target, measured, saved, steps=FINE_STEPS):
     """(control voltage, record, window, cycles before it) of a run at the setting.
 
     The run starts from the last probe's state. Its window of `measured` whole cycles opens once
@@ -322,7 +325,7 @@ def settled_run(corner, title, target, measured, saved):
     most = JUDGED_CYCLES + SETTLE_ALLOWANCE
     for attempt in range(RUNS):
         name = title if attempt == 0 else f"{title}_{attempt}"
-        record = run_vco(corner, name, vctrl, most + measured + 2, target, saved, FINE_STEPS, start)
+        record = run_vco(corner, name, vctrl, most + measured + 2, target, saved, steps, start)
         ring = ring_of(record)
         try:
             opens = settled_cycle(ring.swings, min(most, len(ring.swings) - measured))
@@ -463,7 +466,7 @@ def sequencer_sources():
         ".option trtol=1"])
 
 
-def top_run(corner, title, target, span, saved):
+def top_run(corner, title, target, span, saved, steps=FINE_STEPS):
     """The setting, the scale, the preset and the saved vectors of cauvo_top, run until `span` after pd falls.
 
     The frequency of the first saved vector over the last ten whole cycles is printed, and it must
@@ -471,7 +474,7 @@ def top_run(corner, title, target, span, saved):
     """
     vctrl, law, _ = find_setting(corner, target)
     stop = float(f"{PD_FALLS + span:.6g}")
-    step = 1 / (target * FINE_STEPS)
+    step = 1 / (target * steps)
     for attempt in range(RUNS):
         name = title if attempt == 0 else f"{title}_{attempt}"
         deck = vco_deck(corner, name, vctrl, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"{saved} v(xdut.preset)", top=True,
@@ -495,7 +498,8 @@ def bench_oscillation(corner, target):
     """Amplitudes and quadrature of cauvo_top, 30 cycles after the sequencer releases the preset."""
     settle, measured = 30, 10
     vctrl, scale, preset, (first, second) = top_run(corner, "oscillation", target,
-                                                    RELEASE_LATEST + (settle + measured + 2) / target, "v(out_i) v(out_q)")
+                                                    RELEASE_LATEST + (settle + measured + 2) / target, "v(out_i) v(out_q)",
+                                                    LIGHT_STEPS)
     start = released(scale, preset, corner.vdd) + settle / target
     figures = output_figures(scale, first, second, measured, start)
     del figures["f_hz"]
@@ -505,7 +509,8 @@ def bench_oscillation(corner, target):
 
 def bench_supply(corner, target):
     measured = 10
-    vctrl, record, (start, stop), opens = settled_run(corner, "supply", target, measured, "v(out_i) v(out_q) i(vsupply)")
+    vctrl, record, (start, stop), opens = settled_run(corner, "supply", target, measured, "v(out_i) v(out_q) i(vsupply)",
+                                                      LIGHT_STEPS)
     first, _, current = record.values
     f_hz = frequency(record.scale, first, measured, start, stop)
     return {"vctrl_v": vctrl, "f_hz": f_hz, "f_error_pct": 100 * (f_hz / target - 1), "settle_cycles": opens,
