@@ -336,7 +336,7 @@ def settled_run(corner, title, target, measured, saved, steps=FINE_STEPS):
             start = ring.next_start
             continue
 
-        # Widen the window by most of a cycle at each end, since its crossings are taken at another level
+        # Widen the window by 0.4 cycle at each end, because its crossings are taken at another level
         margin = 0.4 / ring.f_hz
         window = (ring.crossings[opens] - margin, ring.crossings[opens + measured] + margin)
         f_hz = frequency(record.scale, record.values[0], measured, *window)
