@@ -227,7 +227,7 @@ def next_start(scale, first, second, crossings, swings):
 
 # Control voltage search
 
-def tuning_curve(corner, spacing=0.01):
+def tuning_curve(corner, spacing=SWEEP_SPACING):
     """(vctrl, vg2 - vg1o) from a DC sweep of the control voltage over the bias and tuning blocks alone."""
     lines = ["* tuning", f".include {corner.header}", f".include {corner.netlist}", "",
              "vsupply vdd 0 {vdd}",
@@ -298,7 +298,7 @@ def find_setting(corner, target):
     small enough that the law's error in it stays well inside the 3% that the measured run must
     meet.
     """
-    law = TuningLaw(*tuning_curve(corner, SWEEP_SPACING), SLOPE_FACTOR * corner.thermal_voltage)
+    law = TuningLaw(*tuning_curve(corner), SLOPE_FACTOR * corner.thermal_voltage)
     vctrl, start, cycles = law.control_for(target), None, PROBE_CYCLES
     for attempt in range(PROBES):
         ring = ring_of(run_vco(corner, f"probe{attempt}", vctrl, cycles, target, steps=PROBE_STEPS, start=start))
