@@ -286,3 +286,22 @@ cycles and was repeated at the measured frequency, for every corner and mismatch
 guess. The guesses are now 300 Hz and 1 MHz, below the slowest corner. A run costs the same number
 of steps whatever the frequency, so a faster corner only gets more cycles (89 at 641 Hz at ff_hot,
 at 94 steps a cycle).
+
+**Setting search on 6-cycle probes.** The second cut accepted a setting within 5% on a 6-cycle
+probe taken inside the release transient, so thd_1m ran at 1.080 to 1.125 MHz and thd_1k at
+ff_hot at 949 Hz. A first rework asked probes for 1% with a 10 mV sweep and a 10-cycle allowance,
+and took longer than before (thd_1m at ff_hot 367 s against 270 s), from the slow sweep, a third
+probe and a 57-cycle measured run. The search now ends at the first settled probe within 5%,
+corrects the control voltage once more, and judges the measured run on its own settled window
+within 3%.
+
+**Iteration limit of the tuning sweep.** Raising itl2 to 500 cut the sweep at tt from 34 s to
+2.5 s, but at ff_hot every point still fell back on gmin stepping after the 500 iterations, and
+the sweep took 120 s. The sweep now steps 20 mV.
+
+**Settling allowance.** With 5 cycles allowed past the 15 that the settling rule needs, supply_1m
+at tt opened its window after 19 of the allowed 20 cycles. The allowance is 8 cycles.
+
+**THD at 100 steps a cycle.** At thd_100k, tt, 100 steps a cycle gave a THD 0.15 dB lower than
+200 steps, which flatters the figure, and moved H2 by 0.5 dB. The THD runs stay at 200 steps; the
+supply and oscillation runs use 100, which moved their figures by 0.3% at most.
