@@ -10,7 +10,7 @@ CONFIG := signoff/cauvo.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl model venv vco check test signoff pending headroom review crossings thd-mismatch model-records wakeup-plot noise layout clean
+.PHONY: all build netlists rtl model venv vco check test signoff pending headroom review crossings thd-mismatch model-records wakeup-plot wakeup-mismatch noise layout clean
 
 all: build
 
@@ -107,6 +107,10 @@ crossings: build
 
 thd-mismatch: build
 	signoff sim $(CONFIG) thd_100k --corner tt --samples 8 --out build/review/thd_100k-mismatch
+
+# Wake-up over eight mismatch samples at ss_cold, two runs at a time
+wakeup-mismatch: build
+	signoff sim $(REVIEW) wakeup_mismatch --corner ss_cold --samples 8 -j 2 --out build/review/wakeup-mismatch
 
 # Model records: tuning curve, long spectra and wake-up at three corners, with their plots
 model-records: build

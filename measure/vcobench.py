@@ -334,11 +334,14 @@ def bench_supply(corner, target):
             "current_ua": -1e6 * cycle_mean(scale, first, current, cycles=10, start=start)}
 
 
-def wakeup_figures(scale, preset, first, second, vpre, vcm, vdd, later, settled_cycles=10):
+def wakeup_figures(scale, preset, first, second, vpre, vcm, vdd, later, settled_cycles=10, vbp=None, kick_cycles=3):
     """Wake-up figures: the release time, the amplitude error `later` after pd falls, and the preset state.
 
     The preset state is taken 100 ns before the release, against vpre and vcm at that time and
-    against their means over the settled cycles at the end of the run.
+    against their means over the settled cycles at the end of the run. The preset amplitude A0 is
+    out_i less vcm at that time, and the first whole cycle of out_i after the release is compared
+    with it (negative when the cycle falls short). The kicks are the largest excursions of vcm and
+    vbp from their values at that time, over the first `kick_cycles` cycles after the release.
     """
     release = released(scale, preset, vdd)
     errors = []
@@ -351,18 +354,39 @@ def wakeup_figures(scale, preset, first, second, vpre, vcm, vdd, later, settled_
         raise MeasureError(f"the preset is not held {1e9 * PRESET_LEAD:.0f} ns before its release")
     held_i, held_q, held_vpre, held_vcm = (float(np.interp(before, scale, values)) for values in (first, second, vpre, vcm))
     running_vpre, running_vcm = (cycle_mean(scale, first, values, cycles=settled_cycles, start=release) for values in (vpre, vcm))
-    return {"release_us": 1e6 * (release - PD_FALLS), "amplitude_error_pct": max(errors),
-            "preset_i_error_mv": 1e3 * (held_i - held_vpre), "preset_q_error_mv": 1e3 * (held_q - held_vcm),
-            "preset_i_vs_running_mv": 1e3 * (held_i - running_vpre), "preset_q_vs_running_mv": 1e3 * (held_q - running_vcm)}
+    figures = {"release_us": 1e6 * (release - PD_FALLS), "amplitude_error_pct": max(errors),
+               "preset_i_error_mv": 1e3 * (held_i - held_vpre), "preset_q_error_mv": 1e3 * (held_q - held_vcm),
+               "preset_i_vs_running_mv": 1e3 * (held_i - running_vpre), "preset_q_vs_running_mv": 1e3 * (held_q - running_vcm)}
+
+    # Compare the first whole cycle with the preset amplitude
+    preset_amplitude = held_i - held_vcm
+    if preset_amplitude <= 0:
+        raise MeasureError(f"out_i is held {1e3 * preset_amplitude:.1f} mV from vcm, not above it")
+    swings = _swings(scale, first, release)
+    if not swings:
+        raise MeasureError("no whole cycle of out_i after the release")
+    figures["preset_amplitude_mv"] = 1e3 * preset_amplitude
+    figures["first_cycle_error_pct"] = 100 * (swings[0] / preset_amplitude - 1)
+
+    # Take the kicks over the first cycles, timed by the settled frequency
+    span = kick_cycles / frequency(scale, first, cycles=settled_cycles, start=release)
+    kicks = {"vcm_kick_mv": vcm} if vbp is None else {"vcm_kick_mv": vcm, "vbp_kick_mv": vbp}
+    for name, values in kicks.items():
+        times, values = checked(scale, values)
+        base = float(np.interp(before, times, values))
+        shift = values[(times >= release) & (times <= release + span)] - base
+        figures[name] = 1e3 * float(shift[np.argmax(np.abs(shift))])
+    return figures
 
 
 def bench_wakeup(corner, target):
     later = 200e-6
 
     # Run 50 cycles past the 200 us point, and 12 more for the settled cycles
-    vctrl, scale, preset, waves = top_run(corner, "wakeup", target, later + (50 + 12) / target,
-                                          "v(out_i) v(out_q) v(xdut.xvco.vpre) v(xdut.xvco.vcm)")
-    return {"vctrl_v": vctrl, **wakeup_figures(scale, preset, *waves, corner.vdd, later)}
+    vctrl, scale, preset, (first, second, vpre, vcm, vbp) = top_run(
+        corner, "wakeup", target, later + (50 + 12) / target,
+        "v(out_i) v(out_q) v(xdut.xvco.vpre) v(xdut.xvco.vcm) v(xdut.xvco.vbp)")
+    return {"vctrl_v": vctrl, **wakeup_figures(scale, preset, first, second, vpre, vcm, corner.vdd, later, vbp=vbp)}
 
 
 def released(scale, preset, vdd):

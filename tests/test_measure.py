@@ -365,6 +365,70 @@ def test_wakeup_without_a_release_fails():
         wakeup_figures(times, np.zeros_like(preset), first, second, vpre, vcm, VDD, 200e-6)
 
 
+
+KICK_SETTLE = 2e-6
+
+
+def _kicked_wakeup(first_cycle, vcm_kick, vbp_kick, kick_at=0.0):
+    """A preset of 200 mV, a first whole cycle of the given half swing, and bumps on vcm and vbp that peak KICK_SETTLE after kick_at."""
+    times = np.concatenate([np.arange(0, RELEASE_AT, 50e-9), [RELEASE_AT], RELEASE_AT + np.arange(1, 16200) * 50e-9])
+    after = times >= RELEASE_AT
+    cycles = (times - RELEASE_AT) * WAKE_HZ
+    preset = np.where(after, 0.0, VDD)
+
+    # Bumps of the given peak, zero before kick_at
+    lag = np.clip((times - RELEASE_AT - kick_at) / KICK_SETTLE, 0, None)
+    bump = lag * np.exp(1 - lag)
+    vcm = 0.6 + vcm_kick * bump
+    vbp = 0.47 + vbp_kick * bump
+    vpre = np.full_like(times, 0.8)
+
+    # Ring about 0.6 V, the first two cycles at first_cycle
+    swing = np.where(cycles < 2, first_cycle, 0.2)
+    first = np.where(after, 0.6 + swing * np.cos(2 * np.pi * cycles), 0.8)
+    second = np.where(after, 0.6 + swing * np.sin(2 * np.pi * cycles), 0.6)
+    return times, preset, first, second, vpre, vcm, vbp
+
+
+def test_wakeup_first_cycle_and_kicks():
+    times, preset, first, second, vpre, vcm, vbp = _kicked_wakeup(0.18, 0.005, -0.003)
+    figures = wakeup_figures(times, preset, first, second, vpre, vcm, VDD, 200e-6, vbp=vbp)
+    assert figures["preset_amplitude_mv"] == pytest.approx(200, abs=1e-6)
+    assert figures["first_cycle_error_pct"] == pytest.approx(-10, abs=0.05)
+    assert figures["vcm_kick_mv"] == pytest.approx(5, abs=0.01)
+    assert figures["vbp_kick_mv"] == pytest.approx(-3, abs=0.01)
+    assert figures["amplitude_error_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_wakeup_first_cycle_above_the_preset():
+    figures = wakeup_figures(*_kicked_wakeup(0.23, 0.0, 0.0)[:6], VDD, 200e-6)
+    assert figures["first_cycle_error_pct"] == pytest.approx(15, abs=0.05)
+    assert figures["vcm_kick_mv"] == pytest.approx(0, abs=1e-9)
+    assert "vbp_kick_mv" not in figures
+
+
+def test_wakeup_kick_after_the_first_cycles_is_not_counted():
+    times, preset, first, second, vpre, vcm, vbp = _kicked_wakeup(0.2, 0.005, -0.003, kick_at=40e-6)
+    figures = wakeup_figures(times, preset, first, second, vpre, vcm, VDD, 200e-6, vbp=vbp)
+    assert figures["vcm_kick_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["vbp_kick_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("fault", ["short", "empty", "nan"])
+def test_wakeup_with_a_missing_vbp_fails(fault):
+    times, preset, first, second, vpre, vcm, vbp = _kicked_wakeup(0.18, 0.005, -0.003)
+    vbp = {"short": vbp[:-100], "empty": np.array([]), "nan": np.where(times > RELEASE_AT + 1e-6, np.nan, vbp)}[fault]
+    with pytest.raises(MeasureError):
+        wakeup_figures(times, preset, first, second, vpre, vcm, VDD, 200e-6, vbp=vbp)
+
+
+def test_wakeup_with_out_i_held_below_vcm_fails():
+    times, preset, first, second, vpre, vcm, vbp = _kicked_wakeup(0.18, 0.005, -0.003)
+    first = np.where(preset > 0, 0.5, first)
+    with pytest.raises(MeasureError, match="not above"):
+        wakeup_figures(times, preset, first, second, vpre, vcm, VDD, 200e-6, vbp=vbp)
+
+
 # Waveform files that must be refused
 
 def test_last_line_cut_before_its_exponent_fails(tmp_path):

@@ -73,6 +73,14 @@ RC_L = 150
 # Preset follower output source
 HOLD_UNITS = 24
 
+# Preset amplitude A0 = vpre - vcm, 1 uA through RA in three pieces. A0 is PTAT at about
+# 2 mV per um of RA_L at tt, 182, 200 and 229 mV at ss_cold, tt and ff_hot for 100 um.
+RA_L = 100
+
+# Decoupling of vcm and vbp, side of a square MIM cap in um
+CM_W = 32
+CP_W = 22
+
 # Every ratioed resistor has this width, about 670 ohm/um
 RW = 0.5
 
@@ -183,7 +191,7 @@ def bias():
 
     # Reference string, PTAT steps on a share of one Vgs
     cell.mos("pfet_01v8", "MPS", "vpre", "vbp", "vdd", "vdd", **PUNIT, count=2, note="2 units, 1 uA")
-    cell.res("RA", "vpre", "vcm", w=RW, l=60, count=3, note="3 x 60 um, A0 of 120 mV at tt")
+    cell.res("RA", "vpre", "vcm", w=RW, l=RA_L, count=3, note=f"3 x {RA_L} um, sets A0; trim here")
     cell.res("RC", "vcm", "vrefm", w=RW, l=119, count=3, note="3 x 119 um, vcm 0.605 V at ss_cold, room for the cascodes")
     cell.res("RM", "vrefm", "vd", w=RW, l=170, note="with RN, takes 0.55 of the MD Vgs")
     cell.res("RN", "vrefm", "vss", w=RW, l=113, count=3, note="3 x 113 um, vrefm 0.40 V")
@@ -200,6 +208,8 @@ def bias():
 
     # Decoupling and wire loads
     cell.mim("CV", "vg1o", "vss", w=20, l=20, note="0.8 pF, steadies vg1o against the mirror gates")
+    cell.mim("CM", "vcm", "vss", w=CM_W, l=CM_W, note="takes the charge of the preset release")
+    cell.mim("CP", "vbp", "vdd", w=CP_W, l=CP_W, note="to vdd, so vbp rides the supply step at the release")
     for net in ("vbp", "vbpl", "vrefm", "vcm", "vpre", "vg1o", "nb", "su"):
         cell.wire(net, "10f")
     cell.write()
@@ -288,23 +298,40 @@ def power():
     cell.mos("pfet_01v8", "MIP", "presetb", "preset", "vdda", "vdda", w=0.84, l=0.15, note="small inverter")
     cell.mos("nfet_01v8", "MIN", "presetb", "preset", "vss", "vss", w=0.42, l=0.15, note="small inverter")
 
-    # Follower supply, switched on only during the preset
-    cell.mos("pfet_01v8", "MEN", "ven", "presetb", "vdda", "vdda", w=10, l=0.15, nf=2,
-             note="a few mV at 25 uA")
+    # Own copies of vpre and vcm for the follower inputs, always on
+    for tag, target, copy in (("P", "vpre", "vpre_hold"), ("C", "vcm", "vcm_hold")):
+        tail, mirror = f"h{tag.lower()}", f"k{tag.lower()}"
+        cell.mos("pfet_01v8", f"MRT{tag}", tail, "vbp", "vdda", "vdda", **PUNIT, note="tail, one unit")
+        cell.mos(FMODEL, f"MRA{tag}", mirror, target, tail, tail, **FUNIT, note=f"input on {target}")
+        cell.mos(FMODEL, f"MRB{tag}", copy, copy, tail, tail, **FUNIT, note="unity feedback")
+        cell.mos("nfet_01v8", f"MRL{tag}", mirror, mirror, "vss", "vss", w=4, l=2, note="mirror load")
+        cell.mos("nfet_01v8", f"MRY{tag}", copy, mirror, "vss", "vss", w=4, l=2, note="mirror load")
 
-    # Followers of vpre and vcm
-    for side, target, node, sense in (("I", "vpre", "bi", "fi"), ("Q", "vcm", "bq", "fq")):
-        tail, y, yd, cz = f"t{side.lower()}", f"y{side.lower()}", f"yd{side.lower()}", f"cz{side.lower()}"
-        cell.mos("pfet_01v8", f"MT{side}", tail, "vbp", "ven", "vdda", **PUNIT, count=2, note="tail, 2 units")
+    # Local bias for the switched sources. Only one always-on unit sits on vbp, so the
+    # sources can switch without moving the OTA tails.
+    cell.mos("pfet_01v8", "MBP", "nbh", "vbp", "vdda", "vdda", **PUNIT, note="one vbp unit, 0.5 uA")
+    cell.mos("nfet_01v8", "MBN", "nbh", "nbh", "vss", "vss", w=4, l=2, note="turns the current round")
+    cell.mos("nfet_01v8", "MBM", "vbh", "nbh", "vss", "vss", w=4, l=2, note="as MBN")
+    cell.mos("pfet_01v8", "MBH", "vbh", "vbh", "vdda", "vdda", **PUNIT, note="diode, local copy of vbp")
+
+    # Followers of vpre and vcm. Their tails stay on, because a tail that is switched off lets
+    # the pair's common source fall by about 1 V and kicks the input gates.
+    for side, target, node, sense in (("I", "vpre_hold", "bi", "fi"), ("Q", "vcm_hold", "bq", "fq")):
+        low = side.lower()
+        tail, y, yd, cz = f"t{low}", f"y{low}", f"yd{low}", f"cz{low}"
+        cell.mos("pfet_01v8", f"MT{side}", tail, "vbp", "vdda", "vdda", **PUNIT, count=2, note="tail, 2 units")
+        cell.mos("nfet_01v8", f"MP{side}", sense, "presetb", target, "vss", w=0.42, l=0.15,
+                 note="parks the feedback input on its reference after the release")
         cell.mos(FMODEL, f"MA{side}", y, target, tail, tail, **FUNIT, note="reference input")
         cell.mos(FMODEL, f"MB{side}", yd, sense, tail, tail, **FUNIT, note="feedback input, sensed past the switch")
         cell.mos("nfet_01v8", f"ML{side}", yd, yd, "vss", "vss", w=4, l=2, note="mirror load")
         cell.mos("nfet_01v8", f"MY{side}", y, yd, "vss", "vss", w=4, l=2, note="mirror load")
-        cell.mos("nfet_01v8", f"MZ{side}", y, "presetb", "vss", "vss", w=0.42, l=0.15,
-                 note="holds the output device off outside the preset")
-        cell.mos("pfet_01v8", f"MS{side}", node, "vbp", "ven", "vdda", **PUNIT, count=HOLD_UNITS,
+        cell.mos("pfet_01v8", f"MS{side}", f"ps{low}", "vbh", "vdda", "vdda", **PUNIT, count=HOLD_UNITS,
                  note=f"{HOLD_UNITS} units, above the 8 uA that an OTA can source")
-        cell.mos("nfet_01v8", f"MO{side}", node, y, "vss", "vss", w=8, l=0.5, nf=2, note="output, sinks up to 20 uA")
+        cell.mos("pfet_01v8", f"MGS{side}", node, "presetb", f"ps{low}", "vdda", w=4, l=0.15, note="source switch")
+        cell.mos("nfet_01v8", f"MO{side}", node, y, f"so{low}", "vss", w=8, l=0.5, nf=2, note="output, sinks up to 20 uA")
+        cell.mos("nfet_01v8", f"MGO{side}", f"so{low}", "preset", "vss", "vss", w=8, l=0.15,
+                 note="sink switch, so the first stage output stays put at the release")
         cell.res(f"RZ{side}", y, cz, w=RW, l=15, note="nulling resistor")
         cell.mim(f"CC{side}", cz, node, w=12, l=12, note="Miller compensation")
 
@@ -324,7 +351,7 @@ def power():
 
     cell.wire("vdda", "50f")
     cell.wire("presetb", "5f")
-    for net in ("ven", "bi", "bq"):
+    for net in ("vpre_hold", "vcm_hold", "vbh", "bi", "bq"):
         cell.wire(net, "10f")
     cell.write()
 
