@@ -208,8 +208,10 @@ def bias():
 
     # Decoupling and wire loads
     cell.mim("CV", "vg1o", "vss", w=20, l=20, note="0.8 pF, steadies vg1o against the mirror gates")
-    cell.mim("CM", "vcm", "vss", w=CM_W, l=CM_W, note="takes the charge of the preset release")
-    cell.mim("CP", "vbp", "vdd", w=CP_W, l=CP_W, note="to vdd, so vbp rides the supply step at the release")
+    cell.mim("CM", "vcm", "vss", w=CM_W, l=CM_W,
+             note="2 pF, six times the gates on vcm, holds the release step to 0.3 mV at ss_cold")
+    cell.mim("CP", "vbp", "vdd", w=CP_W, l=CP_W,
+             note="1 pF to vdd, so every vbp unit keeps its source-gate voltage through supply steps")
     for net in ("vbp", "vbpl", "vrefm", "vcm", "vpre", "vg1o", "nb", "su"):
         cell.wire(net, "10f")
     cell.write()
