@@ -77,9 +77,10 @@ HOLD_UNITS = 24
 # 2 mV per um of RA_L at tt, 182, 200 and 229 mV at ss_cold, tt and ff_hot for 100 um.
 RA_L = 100
 
-# Decoupling of vcm and vbp, side of a square MIM cap in um
+# Decoupling of vcm and vbp, side of a square MIM cap in um. 1 pF on vbp slowed the bias
+# start-up at ss_cold from 12.1 to 16.9 us, so it has 0.5 pF.
 CM_W = 32
-CP_W = 22
+CP_W = 16
 
 # Every ratioed resistor has this width, about 670 ohm/um
 RW = 0.5
@@ -211,7 +212,7 @@ def bias():
     cell.mim("CM", "vcm", "vss", w=CM_W, l=CM_W,
              note="2 pF, six times the gates on vcm, holds the release step to 0.3 mV at ss_cold")
     cell.mim("CP", "vbp", "vdd", w=CP_W, l=CP_W,
-             note="1 pF to vdd, so every vbp unit keeps its source-gate voltage through supply steps")
+             note="0.5 pF to vdd, so every vbp unit keeps its source-gate voltage through supply steps")
     for net in ("vbp", "vbpl", "vrefm", "vcm", "vpre", "vg1o", "nb", "su"):
         cell.wire(net, "10f")
     cell.write()
