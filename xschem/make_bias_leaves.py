@@ -73,8 +73,9 @@ RC_L = 150
 # Preset follower output source
 HOLD_UNITS = 24
 
-# Preset amplitude A0 = vpre - vcm, 1 uA through RA in three pieces. A0 is PTAT at about
-# 2 mV per um of RA_L at tt, 182, 200 and 229 mV at ss_cold, tt and ff_hot for 100 um.
+# Preset amplitude A0 = vpre - vcm, 1 uA through RA in three pieces, so A0 is PTAT and
+# scales with RA_L alone. 100 um holds out_i 178, 199 and 231 mV above vcm at ss_cold, tt
+# and ff_hot, against a settled 173, 219 and 264 mV at 100 kHz.
 RA_L = 100
 
 # Decoupling of vcm and vbp, side of a square MIM cap in um. 1 pF on vbp slowed the bias
