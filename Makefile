@@ -10,7 +10,7 @@ CONFIG := signoff/cauvo.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl model venv vco check test signoff pending headroom review crossings thd-mismatch model-records model-cards wakeup-plot noise layout clean
+.PHONY: all build netlists rtl model venv vco check test signoff pending headroom review crossings thd-mismatch model-records model-cards wakeup-plot wakeup-mismatch noise layout clean
 
 all: build
 
@@ -109,6 +109,10 @@ thd-mismatch: build
 	for corner in tt ff_hot; do \
 	  signoff sim $(CONFIG) thd_100k --corner $$corner --samples 8 --out build/review/thd_100k-mismatch-$$corner || exit 1; \
 	done
+
+# Wake-up over eight mismatch samples at ss_cold, two runs at a time
+wakeup-mismatch: build
+	signoff sim $(REVIEW) wakeup_mismatch --corner ss_cold --samples 8 -j 2 --out build/review/wakeup-mismatch
 
 # Model records: tuning curve, long spectra and wake-up at three corners, with their plots
 model-records: build
