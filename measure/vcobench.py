@@ -545,8 +545,8 @@ def wakeup_figures(scale, preset, first, second, vpre, vcm, vdd, later, settled_
     preset_amplitude = held_i - held_vcm
     if preset_amplitude <= 0:
         raise MeasureError(f"out_i is held {1e3 * preset_amplitude:.1f} mV from vcm, not above it")
-    swings = _swings(scale, first, release)
-    if not swings:
+    _, swings = cycle_swings(scale, first, release)
+    if len(swings) == 0:
         raise MeasureError("no whole cycle of out_i after the release")
     figures["preset_amplitude_mv"] = 1e3 * preset_amplitude
     figures["first_cycle_error_pct"] = 100 * (swings[0] / preset_amplitude - 1)
