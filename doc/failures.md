@@ -170,6 +170,30 @@ first (95 mV against 111 mV in gmo). It now runs at four times the density of M2
 current left 54.7 degrees at 0.66 uA and least K at tt, because the amplifier's own poles do not
 scale with it. The mirror keeps 0.8 of the full capacitor (8 by 8 um) and holds 61 degrees.
 
+## Third cut: a still bias at the preset release
+
+Each attempt ran in a short deck of cauvo_vco with the extracted core and a preset released at
+10 us at the 100 kHz setting, at ss_cold. The second cut there moved vcm by 83 mV and vbp by
+-23 mV at the release, and its first trough was 69.8 mV against a preset of 110.6 mV.
+
+**Tails switched at the drain.** With the follower tails switched at their drains and the inputs
+on new hold buffers, the tail node fell from 1.28 V to about 0.32 V, and the pair's common source
+kicked the hold copies by -150 mV, which reached vcm (-36 mV) and vpre (-61 mV) through the
+buffers. The follower tails now stay on, 1 uA each.
+
+**Output held off at its gate.** With the tails on, the switch that held the output device off
+pulled the first stage's output down 0.69 V in 5 ns, which coupled through the pair's drain
+junction into the tail and moved vcm by -8.2 mV. The output sink is now switched at its source,
+and the feedback input is parked on its reference after the release. vcm then moved 1.9 mV, and
+0.27 mV with 2 pF on vcm.
+
+**Output sources on vbp.** Switching the 48 output source units at their drains while their gates
+stayed on vbp moved vbp by 14.5 mV and vcm by -52 mV, because their gate charge shifted onto vbp
+as their current stopped. They now sit on a local copy of vbp.
+
+**1 pF on vbp.** Decoupling vbp with 1 pF to vdd slowed the bias start-up at ss_cold from 12.1 to
+16.9 us; 0.5 pF gives 14.6 us.
+
 ## Bias, tuning and power gating
 
 These entries come from the second cut's tune and power leaves, run in their own testbenches at
