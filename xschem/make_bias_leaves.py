@@ -74,9 +74,9 @@ RC_L = 150
 HOLD_UNITS = 24
 
 # Preset amplitude A0 = vpre - vcm, 1 uA through RA in three pieces, so A0 is PTAT and
-# scales with RA_L alone. 100 um holds out_i 178, 199 and 231 mV above vcm at ss_cold, tt
-# and ff_hot, against a settled 173, 219 and 264 mV at 100 kHz.
-RA_L = 100
+# scales with RA_L alone, about 1.78, 1.99 and 2.31 mV per um at ss_cold, tt and ff_hot.
+# 63 um sits within 4% of the settled 112, 129 and 141 mV at 100 kHz.
+RA_L = 63
 
 # Decoupling of vcm and vbp, side of a square MIM cap in um. 1 pF on vbp slowed the bias
 # start-up at ss_cold from 12.1 to 16.9 us, so it has 0.5 pF.
