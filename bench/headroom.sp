@@ -27,11 +27,22 @@ bgmpq gmpq 0 v=min(min(v(xvco.xgmpq.xloss.xma.m)-v(xvco.xgmpq.xloss.sca), v(out_
 + min(v(xvco.xgmpq.xloss.xmb.m)-v(xvco.xgmpq.xloss.scb), v(xvco.xgmpq.xloss.iob)-v(xvco.xgmpq.xloss.xmb.m)))
 
 * Margin over 4 UT + 20 mV
-bleast least 0 v=min(min(v(gmo1), v(gmo2)), min(v(gmpi), v(gmpq))) - 4*8.617333e-5*(temper+273.15) - 0.02
+bneed need 0 v=4*8.617333e-5*(temper+273.15) + 0.02
+bleast least 0 v=min(min(v(gmo1), v(gmo2)), min(v(gmpi), v(gmpq))) - v(need)
+
+* Same margin by device, to show which one limits
+bom2 om2 0 v=min(min(v(xvco.xgmo1.xma_m)-v(xvco.xgmo1.sca), v(xvco.xgmo1.xmb_m)-v(xvco.xgmo1.scb)),
++ min(v(xvco.xgmo2.xma_m)-v(xvco.xgmo2.sca), v(xvco.xgmo2.xmb_m)-v(xvco.xgmo2.scb))) - v(need)
+bomc omc 0 v=min(v(out_i)-v(xvco.xgmo1.xma_m), v(out_q)-v(xvco.xgmo2.xma_m)) - v(need)
+bpm2 pm2 0 v=min(min(v(xvco.xgmpi.xloss.xma.m)-v(xvco.xgmpi.xloss.sca), v(xvco.xgmpi.xloss.xmb.m)-v(xvco.xgmpi.xloss.scb)),
++ min(v(xvco.xgmpq.xloss.xma.m)-v(xvco.xgmpq.xloss.sca), v(xvco.xgmpq.xloss.xmb.m)-v(xvco.xgmpq.xloss.scb))) - v(need)
+bpmc pmc 0 v=min(v(out_i)-v(xvco.xgmpi.xloss.xma.m), v(out_q)-v(xvco.xgmpq.xloss.xma.m)) - v(need)
+bpout pout 0 v=min(v(xvco.vdda)-v(out_i), v(xvco.vdda)-v(out_q)) - v(need)
+bstep step 0 v=v(xvco.vg2c)-v(xvco.vg2)
 
 .control
 set num_threads=1
-save out_i out_q least gmo1 gmo2 gmpi gmpq
+save out_i out_q least gmo1 gmo2 gmpi gmpq om2 omc pm2 pmc pout step xvco.vcm xvco.xgmo1.sca xvco.xgmpi.xloss.sca
 
 * Run the top of the range for about 40 cycles and read the last 12
 tran 2n 32u 0 2n
@@ -40,6 +51,15 @@ meas tran amplitude_high pp v(out_i) from=23u to=32u
 let vds_margin_high_mv = 1e3*least_high
 let swing_high_mv = 500*amplitude_high
 print vds_margin_high_mv swing_high_mv
+meas tran om2_high min v(om2) from=23u to=32u
+meas tran omc_high min v(omc) from=23u to=32u
+meas tran pm2_high min v(pm2) from=23u to=32u
+meas tran pmc_high min v(pmc) from=23u to=32u
+meas tran pout_high min v(pout) from=23u to=32u
+meas tran vcm_high avg v(xvco.vcm) from=23u to=32u
+meas tran s_high avg v(xvco.xgmo1.sca) from=23u to=32u
+meas tran s_gmp_high avg v(xvco.xgmpi.xloss.sca) from=23u to=32u
+meas tran cascode_step_high avg v(step) from=23u to=32u
 
 * Run the low end for about 30 cycles and read the last 10
 alter vcontrol dc=0
@@ -49,5 +69,14 @@ meas tran amplitude_low pp v(out_i) from=33m to=50m
 let vds_margin_low_mv = 1e3*least_low
 let swing_low_mv = 500*amplitude_low
 print vds_margin_low_mv swing_low_mv
+meas tran om2_low min v(om2) from=33m to=50m
+meas tran omc_low min v(omc) from=33m to=50m
+meas tran pm2_low min v(pm2) from=33m to=50m
+meas tran pmc_low min v(pmc) from=33m to=50m
+meas tran pout_low min v(pout) from=33m to=50m
+meas tran vcm_low avg v(xvco.vcm) from=33m to=50m
+meas tran s_low avg v(xvco.xgmo1.sca) from=33m to=50m
+meas tran s_gmp_low avg v(xvco.xgmpi.xloss.sca) from=33m to=50m
+meas tran cascode_step_low avg v(step) from=33m to=50m
 .endc
 .end

@@ -3,12 +3,13 @@
 .subckt cauvo_gmp_mirror iin iout vg1 vg2 vg2c vrefm vbp a s vdd vss
 
 * Input, output and cascode units
-* One unit each carries the 0.33 uA of both pairs at about the density of gmo's M1. The cascode
-* runs at four times the density of M2, so its source sits low enough to leave the output as much
-* room at the negative peak as gmo's stack, while M2 keeps more than 4 UT.
-XM1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four times the density of M2
+* One unit each carries the 0.33 uA of both pairs at about 1.5 times the density of gmo's M1, so
+* S sits lower than in gmo and the stack keeps more room than gmo's at the negative peak. The
+* cascode runs at twice the density of M2 with fingers of the same width, as in gmo. A 3 um
+* cascode against 6 um fingers sat about 13 mV higher in threshold and left M2 short at ss_cold.
+XM1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Loop compensation
 * The amplifier runs at half the current of a full-size cell while its own poles stay put, so Cc

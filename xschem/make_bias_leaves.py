@@ -68,7 +68,7 @@ QUNIT = {"w": 8, "l": 1}
 CASC_UNITS = 4
 RY_L = 60
 CY_W = 16
-RC_L = 150
+RC_L = 142
 
 # Preset follower output source
 HOLD_UNITS = 24
@@ -255,7 +255,7 @@ def tune():
     # Cascode gate reference, vg2 plus one resistor drop
     cell.mos("pfet_01v8", "MPP", "p", "vbp", "vdd", "vdd", **PUNIT, note="reference unit, the RC current")
     cell.res("RC", "p", "vg2", w=RW, l=RC_L, count=4,
-             note=f"4 x {RC_L} um, vg2c - vg2 of 200 mV at tt; trim here")
+             note=f"4 x {RC_L} um, vg2c - vg2 of 190 mV at tt; trim here")
 
     # Cascode gate buffer, NMOS input for the higher common mode. It drives vg2c against the
     # 36 cascode gates, which a follower could only match at several times the current.
