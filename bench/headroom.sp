@@ -30,7 +30,7 @@ bgmpq gmpq 0 v=min(min(v(xvco.xgmpq.xloss.xma.m)-v(xvco.xgmpq.xloss.sca), v(out_
 bneed need 0 v=4*8.617333e-5*(temper+273.15) + 0.02
 bleast least 0 v=min(min(v(gmo1), v(gmo2)), min(v(gmpi), v(gmpq))) - v(need)
 
-* Same margin by device, to show which one limits
+* Split the margin by device
 bom2 om2 0 v=min(min(v(xvco.xgmo1.xma_m)-v(xvco.xgmo1.sca), v(xvco.xgmo1.xmb_m)-v(xvco.xgmo1.scb)),
 + min(v(xvco.xgmo2.xma_m)-v(xvco.xgmo2.sca), v(xvco.xgmo2.xmb_m)-v(xvco.xgmo2.scb))) - v(need)
 bomc omc 0 v=min(v(out_i)-v(xvco.xgmo1.xma_m), v(out_q)-v(xvco.xgmo2.xma_m)) - v(need)

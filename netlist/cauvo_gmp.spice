@@ -3,10 +3,10 @@
 .subckt cauvo_gmp_mirror iin iout vg1 vg2 vg2c vrefm vbp a s vdd vss
 
 * Input, output and cascode units
-* One unit each carries the 0.33 uA of both pairs at about 1.5 times the density of gmo's M1, so
-* S sits lower than in gmo and the stack keeps more room than gmo's at the negative peak. The
-* cascode runs at twice the density of M2 with fingers of the same width, as in gmo. A 3 um
-* cascode against 6 um fingers sat about 13 mV higher in threshold and left M2 short at ss_cold.
+* Each unit carries the 0.33 uA of both pairs at about 1.5 times the density of gmo's M1, so S
+* sits about 20 mV below gmo's and this stack keeps at least the room of gmo's. The cascode runs at
+* twice the density of M2 with fingers of the same width. A 3 um cascode over 6 um fingers, four
+* times the density of M2, left M2 17 mV short of its room at ss_cold.
 XM1 iin vg1 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XM2 m vg2 s vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMC iout vg2c m vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -110,7 +110,7 @@ XRL6 r5 r6 vss sky130_fd_pr__res_high_po W=0.35 L=105
 XRL7 r6 r7 vss sky130_fd_pr__res_high_po W=0.35 L=105
 XRL8 r7 lb vss sky130_fd_pr__res_high_po W=0.35 L=105
 
-* Bypass of the degeneration
+* Bypass the degeneration
 * The loss rises near the top of the range, where the lags of the loop add negative conductance
 * and the amplitude at ff_hot ran 70% above the low end's. Its pole sits near 4 MHz at ff_hot.
 XCL la lb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
