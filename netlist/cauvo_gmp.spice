@@ -110,11 +110,6 @@ XRL6 r5 r6 vss sky130_fd_pr__res_high_po W=0.35 L=105
 XRL7 r6 r7 vss sky130_fd_pr__res_high_po W=0.35 L=105
 XRL8 r7 lb vss sky130_fd_pr__res_high_po W=0.35 L=105
 
-* Bypass the degeneration
-* The loss rises near the top of the range, where the lags of the loop add negative conductance
-* and the amplitude at ff_hot ran 70% above the low end's. Its pole sits near 4 MHz at ff_hot.
-XCL la lb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-
 * Shared mirrors
 XMA d1a out vg1 vg2 vg2c vrefm vbpm sca sca vdd vss cauvo_gmp_mirror
 XMB d1b iob vg1 vg2 vg2c vrefm vbpm scb scb vdd vss cauvo_gmp_mirror
