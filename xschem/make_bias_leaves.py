@@ -324,7 +324,7 @@ def power():
         low = side.lower()
         tail, y, yd, cz = f"t{low}", f"y{low}", f"yd{low}", f"cz{low}"
         cell.mos("pfet_01v8", f"MT{side}", tail, "vbp", "vdda", "vdda", **PUNIT, count=2, note="tail, 2 units")
-        cell.mos("nfet_01v8", f"MP{side}", sense, "presetb", target, "vss", w=0.42, l=0.15,
+        cell.mos("nfet_01v8", f"MP{side}", sense, "presetb", target, "vss", w=0.42, l=1,
                  note="parks the feedback input on its reference after the release")
         cell.mos(FMODEL, f"MA{side}", y, target, tail, tail, **FUNIT, note="reference input")
         cell.mos(FMODEL, f"MB{side}", yd, sense, tail, tail, **FUNIT, note="feedback input, sensed past the switch")
@@ -332,7 +332,8 @@ def power():
         cell.mos("nfet_01v8", f"MY{side}", y, yd, "vss", "vss", w=4, l=2, note="mirror load")
         cell.mos("pfet_01v8", f"MS{side}", f"ps{low}", "vbh", "vdda", "vdda", **PUNIT, count=HOLD_UNITS,
                  note=f"{HOLD_UNITS} units, above the 8 uA that an OTA can source")
-        cell.mos("pfet_01v8", f"MGS{side}", node, "presetb", f"ps{low}", "vdda", w=4, l=0.15, note="source switch")
+        cell.mos("pfet_01v8", f"MGS{side}", node, "presetb", f"ps{low}", "vdda", w=4, l=1,
+                 note="source switch, long so that its leakage cannot lift the idle output")
         cell.mos("nfet_01v8", f"MO{side}", node, y, f"so{low}", "vss", w=8, l=0.5, nf=2, note="output, sinks up to 20 uA")
         cell.mos("nfet_01v8", f"MGO{side}", f"so{low}", "preset", "vss", "vss", w=8, l=0.15,
                  note="sink switch, so the first stage output stays put at the release")
@@ -340,18 +341,19 @@ def power():
         cell.mim(f"CC{side}", cz, node, w=12, l=12, note="Miller compensation")
 
     # Preset switches from the follower outputs
-    cell.mos("nfet_01v8", "MTI", "i", "preset", "bi", "vss", w=3, l=0.15,
-             note="passes 8 uA near vpre at ss_cold, its drop is inside the follower loop")
-    cell.mos("pfet_01v8", "MTIP", "i", "presetb", "bi", "vdda", w=3, l=0.15,
+    cell.mos("nfet_01v8", "MTI", "i", "preset", "bi", "vss", w=3, l=1,
+             note="passes 8 uA near vpre at ss_cold, its drop is inside the follower loop; long, because "
+                  "its leakage into i must stay far below the 2 nA that gmo gives at the low clamp")
+    cell.mos("pfet_01v8", "MTIP", "i", "presetb", "bi", "vdda", w=3, l=1,
              note="carries the current where MTI runs out of gate drive, balances injection")
-    cell.mos("nfet_01v8", "MTQ", "q", "preset", "bq", "vss", w=3, l=0.15, note="as MTI")
-    cell.mos("pfet_01v8", "MTQP", "q", "presetb", "bq", "vdda", w=3, l=0.15, note="as MTIP")
+    cell.mos("nfet_01v8", "MTQ", "q", "preset", "bq", "vss", w=3, l=1, note="as MTI")
+    cell.mos("pfet_01v8", "MTQP", "q", "presetb", "bq", "vdda", w=3, l=1, note="as MTIP")
 
     # Sense switches, carrying no current, close the follower loops at i and q
-    cell.mos("nfet_01v8", "MSNI", "i", "preset", "fi", "vss", w=0.42, l=0.15, note="sense switch")
-    cell.mos("pfet_01v8", "MSPI", "i", "presetb", "fi", "vdda", w=0.42, l=0.15, note="sense switch")
-    cell.mos("nfet_01v8", "MSNQ", "q", "preset", "fq", "vss", w=0.42, l=0.15, note="sense switch")
-    cell.mos("pfet_01v8", "MSPQ", "q", "presetb", "fq", "vdda", w=0.42, l=0.15, note="sense switch")
+    cell.mos("nfet_01v8", "MSNI", "i", "preset", "fi", "vss", w=0.42, l=1, note="sense switch")
+    cell.mos("pfet_01v8", "MSPI", "i", "presetb", "fi", "vdda", w=0.42, l=1, note="sense switch")
+    cell.mos("nfet_01v8", "MSNQ", "q", "preset", "fq", "vss", w=0.42, l=1, note="sense switch")
+    cell.mos("pfet_01v8", "MSPQ", "q", "presetb", "fq", "vdda", w=0.42, l=1, note="sense switch")
 
     cell.wire("vdda", "50f")
     cell.wire("presetb", "5f")

@@ -170,6 +170,20 @@ first (95 mV against 111 mV in gmo). It now runs at four times the density of M2
 current left 54.7 degrees at 0.66 uA and least K at tt, because the amplifier's own poles do not
 scale with it. The mirror keeps 0.8 of the full capacitor (8 by 8 um) and holds 61 degrees.
 
+**Mirror stack at the negative peak.** With the cascode at four times M2's density, gmp's M2 was
+17.1 mV short at the top and 12.3 mV short at the low end at ss_cold, and gmo's cascode 42.6 mV
+short at the top at ff_hot (make headroom). gmp's M1 at 0.32 uA on W=12 put its S about 10 mV
+above gmo's. gmp's M1 and M2 are now W=6 with the cascode at twice M2's density, and the cascode
+step vg2c - vg2 is trimmed from about 200 to 190 mV at tt. The step is PTAT, as is the need of
+4 UT + 20 mV only in part, so gmo's M2 at ss_cold (4.7 mV over) sets how far it can fall. The top
+of the range at ff_hot stays 30.0 mV short at 180.6 mV.
+
+**A bypass across the loss degeneration.** 54 fF across gmp's loss resistors raised the loss near
+the top of the range and brought the top at ff_hot to 6.6 mV over at 142.7 mV. The top at ss_cold
+fell to 69.6 mV and its net conductance to -2.8% of gm, and one mismatch sample there died at
+12.2 mV. The top frequency scales with 1/R as the degeneration does, so the bypass cannot single
+out ff_hot. It was removed.
+
 ## Third cut: a still bias at the preset release
 
 Each attempt ran in a short deck of cauvo_vco with the extracted core and a preset released at
@@ -190,6 +204,13 @@ and the feedback input is parked on its reference after the release. vcm then mo
 **Output sources on vbp.** Switching the 48 output source units at their drains while their gates
 stayed on vbp moved vbp by 14.5 mV and vcm by -52 mV, because their gate charge shifted onto vbp
 as their current stopped. They now sit on a local copy of vbp.
+
+**Leakage of the idle preset switches.** With the output sources on vdda behind a short drain
+switch, the idle follower output rose to 1.84 V at ff_hot, and the 1 V across the short preset
+switch leaked more into node I than gmo can deliver at the low clamp (about 2 nA). The VCO
+settled at out_i 0.863 V and never oscillated at vctrl = 0 (tune_low and the model bench at
+ff_hot). Longer sense switches alone did not help. The preset and source switches are now L = 1,
+and the idle node I sits 9 mV from vcm.
 
 **1 pF on vbp.** Decoupling vbp with 1 pF to vdd slowed the bias start-up at ss_cold from 12.1 to
 16.9 us; 0.5 pF gives 14.6 us.
