@@ -121,9 +121,11 @@ model-records: build
 	done
 	$(PY) -m measure.datasheet_plots records build/review doc
 
-# Fitted model cards of the three corners, committed beside the model
+# Fitted model cards of the three corners, committed beside the model.
+# The sim exits non-zero while the committed cards are stale, which is why it is run; the copy
+# then fails on its own if a corner wrote no card.
 model-cards: build
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/review/model-cards
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/review/model-cards
 	$(PY) -m measure.model_cards build/review/model-cards model
 	$(MAKE) model
 

@@ -12,42 +12,42 @@ module cauvo_vco_model(vctrl, out_i, out_q, vdd, vss);
     electrical lag_1, lag_2, lag_pi, lag_pq;
 
     // Tuning block, vg2 - vg1o against vctrl
-    parameter real v_top = 0.743648;
-    parameter real slope = 1.05202;
-    parameter real step_high = -0.00889499;
-    parameter real step_low = -0.313046;
-    parameter real soft_high = 0.0581415 from (0:inf);
-    parameter real soft_low = 0.105892 from (0:inf);
+    parameter real v_top = 0.74369;
+    parameter real slope = 1.05165;
+    parameter real step_high = -0.00887737;
+    parameter real step_low = -0.313023;
+    parameter real soft_high = 0.0581064 from (0:inf);
+    parameter real soft_low = 0.10578 from (0:inf);
 
     // Mirror gain, EKV form
-    parameter real n_ut = 0.0362404 from (0:inf);
-    parameter real ic_m1 = 0.169588 from (0:inf);
+    parameter real n_ut = 0.0362202 from (0:inf);
+    parameter real ic_m1 = 0.171818 from (0:inf);
 
     // Transconductors at K = 1, each i_max tanh(y + c y^3) with y = g v / i_max
-    parameter real gm0 = 1.37987e-05 from (0:inf);
-    parameter real i_gmo = 6.89087e-06 from (0:inf);
-    parameter real c_gmo = 0.310023 from [0:inf);
-    parameter real g_gmp = 3.08148e-06 from (0:inf);
-    parameter real i_gmp = 3.647e-07 from (0:inf);
-    parameter real c_gmp = 1.18522e-17 from [0:inf);
-    parameter real g_loss = 2.31836e-06 from (0:inf);
-    parameter real i_loss = 9.62097e-07 from (0:inf);
-    parameter real c_loss = 0.399871 from [0:inf);
-    parameter real go_gmo = 0.0081617 from [0:inf);
-    parameter real go_gmp = 0.000829424 from [0:inf);
+    parameter real gm0 = 1.3738e-05 from (0:inf);
+    parameter real i_gmo = 6.85523e-06 from (0:inf);
+    parameter real c_gmo = 0.310041 from [0:inf);
+    parameter real g_gmp = 1.4836e-06 from (0:inf);
+    parameter real i_gmp = 1.35734e-07 from (0:inf);
+    parameter real c_gmp = 2.10927e-11 from [0:inf);
+    parameter real g_loss = 1.24244e-06 from (0:inf);
+    parameter real i_loss = 4.66652e-07 from (0:inf);
+    parameter real c_loss = 0.416408 from [0:inf);
+    parameter real go_gmo = 0.00823253 from [0:inf);
+    parameter real go_gmp = 0.000373974 from [0:inf);
 
     // Lag of each transconductor, tau + tau_k / K
-    parameter real tau_gmo = 1.37054e-08 from [0:inf);
-    parameter real tau_gmo_k = 2.55974e-09 from [0:inf);
-    parameter real tau_gmp = 3.06775e-08 from [0:inf);
-    parameter real tau_gmp_k = 2.99338e-09 from [0:inf);
+    parameter real tau_gmo = 1.3704e-08 from [0:inf);
+    parameter real tau_gmo_k = 2.57452e-09 from [0:inf);
+    parameter real tau_gmp = 7.45418e-08 from [0:inf);
+    parameter real tau_gmp_k = 1.66555e-09 from [0:inf);
 
     // Integrator nodes
-    parameter real c_int = 1.12503e-12 from (0:inf);
-    parameter real r_z = 17479.6 from (0:inf);
-    parameter real c_node_i = 1.95632e-13 from [0:inf);
-    parameter real c_node_q = 1.56374e-13 from [0:inf);
-    parameter real v_cm = 0.643526;
+    parameter real c_int = 1.13062e-12 from (0:inf);
+    parameter real r_z = 17942 from (0:inf);
+    parameter real c_node_i = 2.02137e-13 from [0:inf);
+    parameter real c_node_q = 2.0257e-13 from [0:inf);
+    parameter real v_cm = 0.643474;
 
     // Normalising conductance of the lag nodes
     parameter real g_unit = 1e-3 from (0:inf);

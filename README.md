@@ -19,7 +19,8 @@ section III.
 
 ```
   pd, clk, rst_n --> cauvo_sequencer --sleep--> cauvo_power header --> vdda (gated)
-                                     --preset-> cauvo_power: followers of vpre and vcm hold I and Q
+                                     --preset-> cauvo_power: followers of buffered copies of vpre and vcm
+                                                hold I and Q, switched at their outputs
                                      --ready
 
   vdda --> cauvo_bias --> vbp, vbpl, vrefm, vcm, vpre, vg1o
@@ -27,15 +28,17 @@ section III.
                            vg2c = vg2 + 0.2 V (PTAT), the cascode gates
 
         +--> gmo1 (inp Q, inn vcm) --> I --+-- Rz -- Cint -- vss        out_i = I
-        |                                  +<-- gmp and loss (inp I, inn vcm, out I)
+        |                                  +<-- gmp half and loss (inp I, inn vcm, out I)
         +--- Q <-- gmo2 (inp vcm, inn I) <-+
              +-- Rz -- Cint -- vss                                       out_q = Q
+             +<-- gmp half and loss (inp Q, inn vcm, out Q)
 
   cauvo_ota (gmo1, gmo2, drawn): degenerated lvt PMOS pair, each drain into a cauvo_exp_mirror
   (M1, M2 and a cascode on M2), one mirror output through a PMOS unity mirror to out, the other
   straight to out: gm = K Gm0.
-  cauvo_gmp: a lightly degenerated limiting pair and a heavily degenerated loss pair, crossed,
-  into one pair of mirrors on vg2, so its net conductance is K (Gp - Gl) with Gp about 1.2 Gl.
+  cauvo_gmp, once on each node: an undegenerated limiting pair and a heavily degenerated loss
+  pair, crossed, into one pair of mirrors on vg2, both tails stacks of vbp units, so its net
+  conductance is K (Gp - Gl) with Gp/Gl of 1.09 to 1.18 over the corners.
 ```
 
 ## Blocks
@@ -171,10 +174,13 @@ The runs that are too long for CI are make targets, and their results are in [Re
 `make crossings` (each block's shortest testbench at the crossings of the supply, temperature and
 passive ranges), `make headroom` (the room of the mirror output stacks at the negative peak),
 `make review` (oscillation, linear range, mirror step, loop balance and the wake-up at the 1 MHz
-setting), `make thd-mismatch` (thd_100k over eight mismatch samples at tt), `make model-records`
+setting), `make thd-mismatch` (thd_100k over eight mismatch samples at tt and at ff_hot),
+`make wakeup-mismatch` (the wake-up over eight mismatch samples at ss_cold), `make model-records`
 (the model's tuning curve, long spectra and wake-up at three corners, with the datasheet's plots),
-`make noise` (the integrator noise estimate) and `make wakeup-plot` (the datasheet's wake-up
-waveform). The findings of the
+`make model-cards` (the fitted cards of the three corners, copied into `model/`), `make noise`
+(the integrator noise estimate with the bias and tuning shares) and `make wakeup-plot` (the
+datasheet's wake-up waveform). `signoff sim bench/review.toml node_leakage --corner tt` splits the
+floor of the node conductance into the simulator's gmin and device leakage. The findings of the
 design review, with their fixes and the run that covers each, are in [Design review](doc/design_review.rst),
 and every failed attempt is in [Design failures](doc/failures.md).
 
