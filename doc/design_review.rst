@@ -5,7 +5,8 @@ The plan went through two design reviews before design work, each working from t
 and the plan alone. The first found the eight faults of the first table, and the plan was fixed
 before any circuit was drawn. The second came later and found the five cases of the second
 table, which were taken into the first transistor-level cut. The third table holds the findings
-on that cut. Each row names the testbench or make target that covers it. The results of those
+on that cut, and the fourth those on the second cut and on the third revision of the plan, which
+the third cut takes up. Each row names the testbench or make target that covers it. The results of those
 runs are in the README and in the Review runs record.
 
 First review

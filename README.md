@@ -65,14 +65,19 @@ wake-up, the supply currents, a noise estimate and the Verilog-A model.
 
 `model/cauvo_vco_model.va` is the behavioural view of cauvo_vco, compiled by OpenVAF. It holds
 the tuning law (the step of vg2 below vg1o between two soft clamps, and the mirror gain in the EKV
-form), the two gmo and the pair gmp and loss as tanh limiters with a one-pole lag each, the
+form), the two gmo and a half of gmp and its loss on each node as tanh limiters with a one-pole
+lag each, the
 output conductances, Rz, Cint and the node capacitance, and no events. The testbench `model`
 fits its parameters at each corner from block runs of the tuning block (a DC sweep of vctrl),
 the transconductors (AC at 13 control points and transfer ramps, with the real bias and tuning)
 and the integrator nodes of the VCO (AC with both nodes held at vcm), then runs the model and the
 transistor VCO from the preset state at vctrl = 0, the middle of the tuning step and vdd. It
-prints the fitted card and the worst frequency error, model.frequency_error_pct. Nothing is kept
-between runs.
+prints the fitted card and the worst frequency error, model.frequency_error_pct. The fitted
+cards of the three corners are committed as `model/cauvo_vco_model.CORNER.card`, written by the
+testbench and copied by `make model-cards`, and the defaults of the .va are the tt card. The
+testbench also prints card_change_pct, the largest change of any fitted parameter against the
+committed card of its corner, which the own row model_card_change holds within 1%. signoff's
+rebuilt check could not serve here, because it compares files before the testbenches run.
 
 ## Control range
 
@@ -83,8 +88,10 @@ cauvo_tune). At vctrl = 0 V the mirror gain K sits at its low clamp, n UT ln N b
 density-ratio replica (N about 3800), and at vctrl = vdd at its high clamp, K = 1. Both ends of the
 range are therefore reached at every corner by driving vctrl to a rail. The frequency at a given
 vctrl in between moves with the corner and the temperature, so the host sets vctrl from the
-frequency that it measures. The 100 kHz setting lies at 0.614 V (ff_hot), 0.642 V (tt) and 0.666 V
-(ss_cold), as found by thd_100k in the CI run described under Results, on the extracted core.
+frequency that it measures. The 100 kHz setting lies at SET100, as found by thd_100k in the CI
+run described under Results, on the extracted core. Every setting testbench finds its vctrl from
+its own DC sweep of cauvo_bias and cauvo_tune and settled probes, runs within 3% of its setting,
+and prints the frequency it ran at and its error (f_hz, f_error_pct).
 
 | vctrl | tt | ss_cold | ff_hot | Under mismatch, ss_cold and ff_hot |
 |---|---|---|---|---|

@@ -1,9 +1,10 @@
 # Cauvo datasheet
 
 Cauvo is a quadrature sinusoidal VCO for bio-impedance spectroscopy on SKY130. One control
-voltage sweeps it from below 1 kHz to above 1 MHz, and it gives a sine (out_i) and a cosine
-(out_q) about a common mode near 0.64 V. Two OTA-C integrators in a loop set the frequency, and a
-third transconductor (gmp) against a designed loss sustains and limits the amplitude. Each OTA
+voltage sweeps it from below 1 kHz to above 1 MHz, and it gives two sines in quadrature (out_i,
+and out_q leading it by a quarter period) about a common mode near 0.64 V. Two OTA-C integrators
+in a loop set the frequency, and a transconductor (gmp) against a designed loss on each
+integrator node sustains and limits the amplitude. Each OTA
 keeps its tail current fixed and is tuned by exponential current mirrors in weak inversion, so
 its linear input range, and with it the distortion, stays flat over the range. Between
 measurement bursts the macro gates its own analog supply and wakes from a preset integrator
@@ -16,9 +17,10 @@ state.
   vctrl --> tuning block --> vg2 (clamped between vg1o - n UT ln N and vg1o)
 
         +--> gmo1 (inp Q, inn vcm) --> I --+-- Rz -- Cint        out_i
-        |                                  +<-- gmp and loss (inp I)
+        |                                  +<-- gmp half and loss (inp I)
         +--- Q <-- gmo2 (inp vcm, inn I) <-+
              +-- Rz -- Cint                                       out_q
+             +<-- gmp half and loss (inp Q)
 ```
 
 Every figure below names the run that made it and its view. "Extracted core" means that the OTA
@@ -33,7 +35,7 @@ the Verilog-A model with its parameters fitted at that corner. "The CI run" is t
 |---|---|---|---|
 | vctrl | input, analog | 0 V to vdd | Frequency control. Both rails are valid and give the ends of the range. |
 | out_i | output, analog | vcm with 82 to 370 mV peak | Sine output, rated for 0.2 pF |
-| out_q | output, analog | as out_i | Cosine output, 90 degrees behind out_i, rated for 0.2 pF |
+| out_q | output, analog | as out_i | Quadrature output, leading out_i by 90 degrees, rated for 0.2 pF |
 | pd | input, digital | vdd logic | Power-down request, active high. It gates the analog supply at once. |
 | clk | input, digital | vdd logic | Always-on clock, 32.768 kHz, which times the wake-up |
 | rst_n | input, digital | vdd logic | Reset, active low. Low holds the macro powered down. |
@@ -61,11 +63,19 @@ on each output.
 ## Control law
 
 The tuning block maps vctrl onto the mirror gate vg2 between two clamps that follow the replica
-gate vg1o, and the mirror gain K sets the transconductance of every OTA. Near the middle of the
-range the frequency rises about 2.9% for each millivolt of vctrl (a decade in about 80 mV, from
-the card that the model bench fitted at tt in `make model-records`, model). Below about 0.35 V the
-low clamp holds K near 1/3800, and above about 0.9 V the high clamp holds K = 1, so both ends of
-the range are reached by driving vctrl to a rail at every corner (model curves below).
+gate vg1o, and the mirror gain K sets the transconductance of every OTA. Below about 0.35 V the
+low clamp holds K near its least value, and above about 0.9 V the high clamp holds K = 1, so both
+ends of the range are reached by driving vctrl to a rail at every corner (model curves below).
+Between the clamps the frequency rises by at most the slope below, which is the steepest local
+slope of the law of each committed card (`python -m measure.datasheet_law`, model):
+
+<!-- law begin -->
+| Corner | K at vctrl = 0 | Steepest slope, % per mV | vctrl for a decade there, mV |
+|---|---|---|---|
+| tt | 1/3169 | 2.39 | 96 |
+| ss_cold | 1/3358 | 2.60 | 89 |
+| ff_hot | 1/2875 | 2.11 | 109 |
+<!-- law end -->
 
 ![Control law](model_tuning.png)
 
@@ -89,16 +99,20 @@ These come from tune_low and tune_high in the CI run, extracted core.
 
 ## Setting the frequency
 
-The frequency at a given vctrl moves with the corner and the temperature by up to about 60 mV of
-vctrl (the 100 kHz setting lies at 0.614 V at ff_hot, 0.642 V at tt and 0.666 V at ss_cold, from
-thd_100k in the CI run, extracted core). You should therefore set vctrl from a frequency that you
-measure, for example by counting cycles of out_i through a comparator against clk:
+The frequency at a given vctrl moves with the corner and the temperature. The settings that the
+THD testbenches found in the CI run, with their frequency error, are below (extracted core,
+written by `python -m measure.datasheet_law`):
+
+<!-- settings begin -->
+<!-- settings end -->
+
+You should therefore set vctrl from a frequency that you measure, for example by counting cycles
+of out_i through a comparator against clk:
 
 1. Start at the typical setting for the target, read off the control law above.
 2. Measure the frequency f over enough cycles for the resolution that you need.
-3. Move vctrl by (n UT / slope) ln(f_target / f), about 34 mV per e-fold (36.2 mV over a slope of
-   1.05 at tt, 32 mV at ss_cold and 38 mV at ff_hot, from the cards that the model bench fitted
-   in `make model-records`, model).
+3. Move vctrl by ln(f_target / f) divided by the local slope of the law, at least about 38 mV
+   per e-fold where the law is steepest (the table above gives the mV for a decade).
 4. Repeat from step 2 until the error is small enough.
 
 The law is exponential only between the clamps, so a step that lands near a clamp moves the

@@ -1,12 +1,105 @@
 # Review runs
 
-These runs are too long for CI and are made by the make targets named below. They ran on the
-final second cut (mirror compensation 0.4 pF with a 10 kohm zero, Rz of 17.9 kohm at tt, seven
-gmp tail units). The VCO testbenches and linear_range simulate the extracted core with the
-schematic of the other leaves. The block testbenches mirror_loop and mirror_step simulate the
-schematic of the mirror, with the real bias and tuning blocks.
+These runs are too long for CI and are made by the make targets named below. The sections on the
+third cut come first. The third cut splits gmp and its loss into an I half and a Q half, keeps the
+bias still at the preset release, and finds every setting from settled runs. The VCO testbenches
+simulate the extracted core with the schematic of the other leaves, and the block testbenches
+mirror_loop and node_leakage simulate schematics. The older sections below them were run on the
+second cut and were not run again, as each says.
 
-## Corner crossings (`make crossings`)
+## Third cut: wake-up (`make wakeup-mismatch` and the wakeup testbench)
+
+The wakeup testbench at the three corners, on the final third cut (`signoff sim
+signoff/cauvo.toml wakeup --corner tt,ss_cold,ff_hot`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Amplitude error 200 us after pd falls, % | 0.20 | 0.06 | 0.22 |
+| Preset amplitude A0, mV | 126.2 | 113.0 | 146.0 |
+| Settled amplitude at 100 kHz, mV | 128.5 | 111.6 | 141.2 |
+| First cycle against A0, % | -3.3 | -2.4 | -4.6 |
+| Largest move of vcm after the release, mV | +0.52 | +0.67 | -0.81 |
+| Largest move of vbp after the release, mV | +2.77 | +2.72 | +3.37 |
+| Setting, Hz (error from 100 kHz) | 100.5 k (+0.52%) | 100.6 k (+0.56%) | 100.5 k (+0.50%) |
+
+The second cut gave 4.54, 9.31 and 1.57% with vcm moving up to 80 mV. Nearly all of the move of
+vbp is vdda stepping up as the preset followers' output current stops flowing through the
+header, and vbp follows it, so the tails keep their source-gate voltage.
+
+`make wakeup-mismatch` ran the eight fixed-seed samples at ss_cold before the preset and source
+switches were lengthened to L = 1 (the run above is after), and was not run again:
+
+| Sample | Error at 200 us, % | A0, mV | First cycle against A0, % | vcm move, mV | vbp move, mV |
+|---|---|---|---|---|---|
+| 1 | 2.41 | 100.1 | -22.8 | +0.58 | +2.50 |
+| 2 | 0.08 | 119.0 | -7.4 | +0.70 | +3.11 |
+| 3 | 0.22 | 122.0 | -7.8 | +0.72 | +3.18 |
+| 4 | 0.94 | 104.5 | +6.6 | +0.68 | +2.78 |
+| 5 | 1.59 | 122.5 | +11.2 | +0.71 | +2.67 |
+| 6 | 3.94 | 107.3 | -27.1 | +0.66 | +3.03 |
+| 7 | 0.28 | 116.7 | +6.4 | +0.74 | +3.14 |
+| 8 | 0.39 | 115.6 | -2.5 | +0.76 | +3.42 |
+
+Every sample meets the 5% aimed for (worst 3.94%). The first cycle misses 10% in samples 1, 5 and
+6, because OTA offsets move the centre of the ring by up to 33 mV from vcm, so the held I lies
+that much nearer to or further from the ring's own centre. This is open.
+
+## Third cut: headroom (`make headroom`)
+
+The least Vds over 4 UT + 20 mV in the mirror output stacks at the negative peak, on the final
+third cut:
+
+| Corner | Top of the range | Low end |
+|---|---|---|
+| ss_cold | +3.8 mV at 77 mV, not yet settled (gmp's M2) | met |
+| ff_hot | +11.5 mV at 139 mV, not yet settled (gmo's cascode) | met |
+
+The testbench reads the first 32 us after the preset, and at the top of the range the ring has
+not settled by then. With the preset of the previous revision, which sat nearer the settled
+amplitude, the same testbench gave -30.0 mV at 180.6 mV at ff_hot, and +3.8 mV at 99.9 mV at
+ss_cold, close to the settled 180.4 and 99.5 mV of tune_high there. The top at ff_hot is therefore
+still about 30 mV short. The low ends were +4.5 mV at 85.3 mV (ss_cold) and +19.6 mV at
+108.8 mV (ff_hot) in that run.
+
+## Third cut: mirror loop with its own bias at each point
+
+mirror_loop now gives each of its nine points its own bias and tuning blocks. With the shared
+bias of the second cut, the nine loops, all driven at once, moved each other: at ss_cold the
+least-current margin read 58.9 degrees and the loop at Iss/2 and K = 1 31.7 MHz, against 76.0
+degrees and 41.1 MHz with a bias each.
+
+| Corner | Least current, deg | Greatest current, deg | Iss/2 and K = 1, MHz |
+|---|---|---|---|
+| tt | 77.8 | 58.0 | 47.2 |
+| ss_cold | 75.4 | 58.2 | 41.3 |
+| ff_hot | 86.7 | 62.3 | 56.6 |
+| ss, 1.98 V, 0 C | 75.0 | 55.6 | 46.8 |
+| ff, 1.62 V, 70 C | 86.1 | 63.3 | 51.6 |
+| ss, 1.62 V, 0 C, R and C low | 76.2 | **53.9** | 49.1 |
+| ff, 1.98 V, 70 C, R and C high | 84.6 | 62.6 | 52.6 |
+
+The crossing with low passives at ss misses 55 degrees. These runs simulate the mirror's
+schematic, before the preset switches were lengthened, which does not touch the mirror.
+
+## Third cut: floor of the node conductance (node_leakage)
+
+node_leakage reads the net conductance of node I at its resonance at the low clamp and two low
+settings, and splits it into a share that scales with K and a floor, once with the default gmin
+and once with gmin 1000 times lower. It ran on the split gmp before the preset switches were
+lengthened.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Share that scales with K, % of gm | -5.54 | -5.37 | -5.61 |
+| Floor with the default gmin, pS | 56.1 | 46.3 | 91.1 |
+| Floor with gmin 1000 times lower, pS | 16.3 | 10.7 | 54.7 |
+| Share of the floor that gmin adds, pS | 39.8 | 35.6 | 36.3 |
+
+At 100 Hz gm is 0.91 nS, so -5.5% of it is -50 pS against a floor of 56 pS at tt with the default
+gmin: the ring would die in simulation, although the device leakage alone (16 pS) would leave it
+running. The clamp ratio was therefore not raised towards the 100 Hz stretch row.
+
+## Second cut: corner crossings (`make crossings`)
 
 Each block's shortest testbench runs once at the four crossings that the specification's ranges
 allow. The run took 2195 s of wall time on one core.
@@ -27,7 +120,7 @@ zero of the compensation up. This case is open. With high passives at ff the top
 falls to 1.18 MHz, still above 1 MHz. The amplitude at the top reaches 370 mV with low passives,
 outside the 85 to 160 mV aimed for.
 
-## Headroom (`make headroom`)
+## Second cut: headroom (`make headroom`)
 
 The least Vds of any device in the mirror output stacks over 4 UT + 20 mV, at the negative peak
 of the transient, with the peak-to-peak swing of out_i.
@@ -40,13 +133,13 @@ of the transient, with the peak-to-peak swing of out_i.
 At ff_hot the stack is short of its room, and at ss_cold the top of the range just reaches it.
 Every THD row is still met at these corners. The case is open.
 
-## Distortion under mismatch (`make thd-mismatch`)
+## Second cut: distortion under mismatch (`make thd-mismatch`)
 
 thd_100k over eight fixed-seed mismatch samples at tt gave -43.8 to -37.6 dBc on out_i (sigma
 2.0 dB), with amplitudes of 171 to 241 mV and a vg2 ripple of 0.038 to 0.057 mV. The worst sample
 meets the -35 dBc limit, so gmp keeps its reference on vcm.
 
-## Review (`make review`)
+## Second cut: review (`make review`)
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -71,12 +164,12 @@ The amplitude at 100 kHz lies at 173 to 264 mV over the corners, above the 85 to
 for, because the net conductance of node I reaches -10% of gm at ff_hot. Distortion and the
 mismatch rows are met with it, and the narrower window is open.
 
-## Mismatch at the ends of the range
+## Second cut: mismatch at the ends of the range
 
 CI runs tune_low and tune_high on eight fixed-seed mismatch samples at ss_cold and ff_hot for the
 rows f_low_mismatch and f_high_mismatch. Their figures are in the README.
 
-## Model records (`make model-records`)
+## Second cut: model records (`make model-records`)
 
 At each corner the model_records testbench runs the model bench (block runs, fit, and the model
 against the transistor VCO with the extracted core at three control points), then the model
@@ -104,7 +197,7 @@ holds only the odd harmonics of its limiters, and its amplitude is not held to b
 22% (see Design failures). The fitted cards are printed by the testbench and written to
 `cauvo_vco_model.card` in each run folder.
 
-## Planted fault on the tuning block
+## Second cut: planted fault on the tuning block
 
 The fault `tests/faults/tune_ratio_units.patch` gives the second density-ratio stage of the
 tuning block 4 output units instead of 14. Run by hand on a patched copy at ss_cold, tune_low
@@ -112,7 +205,7 @@ gave 1257 Hz against 354 Hz, so the row f_low fails, and the model's fitted low 
 moved from -286.6 mV to -244.1 mV (the tuning sweep and fit of the model bench on the patched
 copy). In the CI run it gave 1257 to 2228 Hz over the three corners, all above the limit.
 
-## Output noise estimate (`make noise`)
+## Second cut: output noise estimate (`make noise`)
 
 .noise of gmo1 closed as a follower on node I, with the integrating branch, the rated load, the
 inputs of gmo2 and gmp and the real bias and tuning, extracted core. The output noise is
@@ -127,13 +220,15 @@ integrated from 10 Hz to ten times the pole.
 | Rz share at the top, uV rms | 42.5 | 38.8 | 45.8 |
 
 
-## Wake-up waveform (`make wakeup-plot`)
+## Second cut: wake-up waveform (`make wakeup-plot`)
 
 The wakeup testbench at tt (cauvo_top with the sequencer as kit cells, extracted core) released
 the preset 61.0 us after pd fell, and the amplitude 200 us after pd fell lay within 4.54% of its
 settled value, the same as in the CI run. Its waveform is the datasheet's wake-up plot.
 
-## Targets not run again
+## Targets not run on the third cut
 
-The circuits did not change with the model, so `make crossings`, `make headroom`, `make review`
-and `make thd-mismatch` were not run again. Their results above come from the final second cut.
+`make crossings` (only mirror_loop ran at the crossings, above), `make review`, `make
+model-records`, `make noise` and `make wakeup-plot` were not run on the third cut, so their
+sections above, the model plots and the wake-up plot of the datasheet come from the second cut.
+The thd-mismatch and the sustain of the tuning ends under mismatch of the third cut are below.
