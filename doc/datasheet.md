@@ -34,7 +34,7 @@ the Verilog-A model with its parameters fitted at that corner. "The CI run" is t
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vctrl | input, analog | 0 V to vdd | Frequency control. Both rails are valid and give the ends of the range. |
-| out_i | output, analog | vcm with 82 to 370 mV peak | Sine output, rated for 0.2 pF |
+| out_i | output, analog | vcm with AMPRANGE peak | Sine output, rated for 0.2 pF |
 | out_q | output, analog | as out_i | Quadrature output, leading out_i by 90 degrees, rated for 0.2 pF |
 | pd | input, digital | vdd logic | Power-down request, active high. It gates the analog supply at once. |
 | clk | input, digital | vdd logic | Always-on clock, 32.768 kHz, which times the wake-up |
@@ -44,9 +44,9 @@ the Verilog-A model with its parameters fitted at that corner. "The CI run" is t
 | vss | supply | 0 V | Ground |
 
 The common mode is vcm, 0.604 V at ss_cold, 0.644 V at tt and 0.689 V at ff_hot (node runs of the
-model bench in `make model-records`, extracted core). The peak amplitude lies at 82 to 370 mV over
-the corners, settings and mismatch samples (tune_low, tune_high and the THD testbenches in the CI
-run, and one crossing of `make crossings`, extracted core). The outputs have no buffer. Each one drives its load directly from an integrator node, so the
+model bench in `make model-records`, second cut, extracted core). The peak amplitude lies at
+AMPRANGE over the corners and settings, and at MISMRANGE over the mismatch samples at the ends of
+the range (tune_low, tune_high and the THD testbenches in the CI run, extracted core). The outputs have no buffer. Each one drives its load directly from an integrator node, so the
 load adds to the integrating capacitance and lowers the frequency. The figures hold for 0.2 pF
 on each output.
 
@@ -162,10 +162,14 @@ The two stretch rows gate nothing.
 
 ## Distortion and amplitude
 
-The THD rows above come from the transistor VCO with the extracted core, over 30 cycles after 10
-cycles of settling at each setting. Every THD figure lies between -44.6 and -40.1 dBc, and the
-worst is at 1 MHz at ff_hot. Under mismatch, thd_100k over eight samples at
-tt gave -43.8 to -37.6 dBc (`make thd-mismatch`, extracted core).
+The THD rows above come from the transistor VCO with the extracted core, over 30 cycles that
+start once the envelope has changed by under 0.5% over ten cycles, at each setting. Every THD
+figure lies between THDRANGE, and the worst is at 1 MHz. Each testbench prints H2 to H5 on both
+outputs. H3 sets the THD at 1 kHz to 100 kHz, and H2 and H3 together at 1 MHz. Because gmp and its
+loss are split over both integrator nodes, the third harmonics of the two halves partly cancel,
+and out_i and out_q lie within about 1 dB of each other. Under mismatch, thd_100k over eight
+samples gave -50.2 to -44.3 dBc at tt and -49.8 to -43.9 dBc at ff_hot, where H2 from the offset
+of each node rises to about -44 dBc (`make thd-mismatch`, extracted core).
 
 The model carries the long spectra over the whole range, from 128 cycles after its envelope has
 settled to within 0.5% over ten cycles (`make model-records`):
@@ -174,7 +178,8 @@ settled to within 0.5% over ten cycles (`make model-records`):
 
 ![Amplitude against frequency, model](model_amplitude.png)
 
-The model's limiters give only odd harmonics. It holds no source of even harmonics (the ripple
+These model plots come from the second cut, before gmp was split, and were not made again. The
+model's limiters give only odd harmonics. It holds no source of even harmonics (the ripple
 on vg2, the offset of node I, mismatch), so its THD holds only the limiters' part and is not a
 prediction of the transistor THD. Its amplitude differs from the transistor VCO's by -22% to
 +22% at the three compared points (model bench in `make model-records`), because the
@@ -185,15 +190,18 @@ fits each of these within 1 to 2%.
 
 pd high gates the analog supply at once. When pd falls, the sequencer holds I at vpre and Q at
 vcm for up to two clock periods (at most 61 us), then releases the preset and raises ready. The
-oscillation starts from the preset offset of I, about 120 mV above vcm (vpre - vcm in the node
-runs of the model bench, extracted core), and grows to its final
-amplitude.
+oscillation starts from the preset offset of I, A0 = vpre - vcm, which lies within 4% of the
+settled amplitude at 100 kHz: 113, 126 and 146 mV at ss_cold, tt and ff_hot against a settled 112,
+129 and 141 mV (wakeup testbench, extracted core). The followers that hold I and Q take their own
+buffered copies of vpre and vcm and are switched at their outputs, so releasing them moves vcm by
+less than 1 mV and vbp by about 3 mV, which follows vdda.
 
 ![Wake-up at 100 kHz, extracted core, tt](wakeup_100k_tt.png)
 
-The waveform comes from the wakeup testbench at tt (`make wakeup-plot`, cauvo_top with the
-sequencer as kit cells, extracted core). 200 us after pd falls the amplitude lies within 1.6%
-to 9.3% of its final value over the corners, the worst at ss_cold (wake_amplitude in the CI run).
+The waveform comes from the wakeup testbench of the second cut at tt (`make wakeup-plot`, cauvo_top
+with the sequencer as kit cells, extracted core), which was not made again. 200 us after pd falls
+the amplitude lies within WAKERANGE of its final value over the corners (wake_amplitude in the CI
+run), and within 3.94% over eight mismatch samples at ss_cold (`make wakeup-mismatch`).
 The envelope of the
 model from the preset state is below, with 0.08 to 0.20% left at 200 us after the release
 (`make model-records`).
@@ -220,8 +228,11 @@ gmo2 and gmp, and the real bias and tuning blocks (`make noise`, extracted core)
 | Pole at 30 kHz | 0.39 mV rms | 0.40 mV rms | 0.42 mV rms |
 | vctrl = vdd, pole near the highest frequency | 0.61 mV rms | 0.60 mV rms | 0.65 mV rms |
 
-That is 33 to 137 times kT/C of the 1.45 pF node. Up to half of it at the top of the range comes
-from the shared vcm reference and the bias currents, so it appears on out_i and out_q alike. The
+That is 33 to 137 times kT/C of the 1.45 pF node. These figures come from the second cut. On the
+third cut at tt the bias block (vcm, vbp and vg1o) gives 46% of the noise power at the top of the
+range, 41% with the pole at 30 kHz and 21% at vctrl = 0, and the tuning block under 0.5%
+(`signoff sim bench/review.toml integrator_noise --corner tt`, which prints bias_share and
+tune_share), so that share appears on out_i and out_q alike. The
 estimate leaves out the large-signal behaviour of the oscillator (the compression of gmp, noise
 folded by the swing, its conversion into phase noise), noise on vctrl and vg2, node Q, the supply
 header, and mismatch.
@@ -242,12 +253,14 @@ sequencer) is not drawn, so the macro has no area figure yet.
 transconductors gmo and the pair gmp and loss, each limited as i_max tanh(y + c y^3) with
 y = g v / i_max and each with a one-pole lag, the output conductances, Rz and Cint, and the node
 capacitance without the load. Its parameters are fitted at each corner by the model bench from
-block runs of the tuning block, the transconductors and the integrator nodes, and the bench
-writes them as a model card (`cauvo_vco_model.card` in its run folder). It uses no events.
+block runs of the tuning block, the transconductors and the integrator nodes. The cards of the
+three corners are committed as `model/cauvo_vco_model.tt.card`, `.ss_cold.card` and
+`.ff_hot.card`, and the defaults of the source are the tt card, so the model runs as fitted at
+tt without a card. Use the card of your corner with `.model NAME cauvo_vco_model` and the card's
+parameters. It uses no events.
 
 At the three control points (vctrl = 0, the middle of the tuning step and vdd) the model agrees
-with the transistor VCO within 1.1% at tt, 1.2% at ss_cold and 2.1% at ff_hot (model bench in
-`make model-records`, against the extracted core). Use it for frequency and for long runs. Do
+with the transistor VCO within MODELAGREE (model bench in the CI run, against the extracted core). Use it for frequency and for long runs. Do
 not use it for even-order distortion, for the amplitude to better than about 20%, or for
 anything in power-down.
 
@@ -258,5 +271,7 @@ anything in power-down.
 - Temperatures outside 0 to 70 C and supplies outside 1.62 to 1.98 V.
 - Loads other than 0.2 pF on each output.
 - The layout of everything but the OTA core, and with it the extracted parasitics of those blocks.
-- Amplitude within the 85 to 160 mV window that the design aimed for. The macro gives 82 to 370 mV
-  (see Pins), and meets every THD row with it.
+- A set amplitude. The free-running amplitude follows gmp's compression, so it moves with the
+  corner, the setting and mismatch (see Pins). At the top of the range at ff_hot the oscillation can
+  also settle at about 180 mV from a larger start, where the mirror output stack lacks about 30 mV
+  of its room at the negative peak.

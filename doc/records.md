@@ -51,15 +51,16 @@ third cut:
 
 | Corner | Top of the range | Low end |
 |---|---|---|
-| ss_cold | +3.8 mV at 77 mV, not yet settled (gmp's M2) | met |
-| ff_hot | +11.5 mV at 139 mV, not yet settled (gmo's cascode) | met |
+| ss_cold | +3.8 mV at 77 mV (gmp's M2) | met |
+| ff_hot | +11.5 mV at 139 mV (gmo's cascode) | met |
 
-The testbench reads the first 32 us after the preset, and at the top of the range the ring has
-not settled by then. With the preset of the previous revision, which sat nearer the settled
-amplitude, the same testbench gave -30.0 mV at 180.6 mV at ff_hot, and +3.8 mV at 99.9 mV at
-ss_cold, close to the settled 180.4 and 99.5 mV of tune_high there. The top at ff_hot is therefore
-still about 30 mV short. The low ends were +4.5 mV at 85.3 mV (ss_cold) and +19.6 mV at
-108.8 mV (ff_hot) in that run.
+The testbench reads the first 32 us after the preset. At the top of the range at ff_hot
+tune_high in the CI run settles at 138.2 mV from the same preset, so the figure above holds for
+that state. With the preset of the previous revision, which started I about 120 mV above vcm
+instead of 146 mV, tune_high settled at 180.4 mV there and the headroom testbench gave -30.0 mV at
+180.6 mV. The top of the range at ff_hot therefore has two settled amplitudes, reached from
+different starts, and the larger one lacks room. This is open. The low ends were +4.5 mV at
+85.3 mV (ss_cold) and +19.6 mV at 108.8 mV (ff_hot) in the run on the previous preset.
 
 ## Third cut: mirror loop with its own bias at each point
 
@@ -225,6 +226,35 @@ integrated from 10 Hz to ten times the pole.
 The wakeup testbench at tt (cauvo_top with the sequencer as kit cells, extracted core) released
 the preset 61.0 us after pd fell, and the amplitude 200 us after pd fell lay within 4.54% of its
 settled value, the same as in the CI run. Its waveform is the datasheet's wake-up plot.
+
+## Third cut: distortion under mismatch (`make thd-mismatch`)
+
+thd_100k over eight fixed-seed mismatch samples, on the final third cut:
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| Nominal THD, out_i and out_q, dBc | -51.9 and -52.1 | -50.9 and -51.6 |
+| THD over the samples, worst of both outputs, dBc | -50.2 to -44.3 | -49.8 to -43.9 |
+| H2 over the samples, out_i, dBc | -55.4 to -44.8 | -53.9 to -44.1 |
+| H3 over the samples, out_i, dBc | -58.0 to -51.9 | -57.0 to -51.4 |
+| Amplitude over the samples, mV | 115.6 to 132.0 | 138.6 to 152.9 |
+| Setting error over the samples, % | +0.43 to +0.55 | +0.38 to +0.52 |
+
+Nominally H3 sets the THD near -52 dBc. Under mismatch H2 rises to -44 dBc, from the offset of each
+node against the vcm input of its gmp half, so some samples miss the -45 dBc aimed for. The
+locked -35 dBc holds in every sample. The second cut gave -43.8 to -37.6 dBc at tt.
+
+## Third cut: the ends of the range under mismatch
+
+tune_low and tune_high over the eight fixed-seed samples at ss_cold and ff_hot, in the CI run on
+the final third cut. Every sample settled and sustained.
+
+| Run | Nominal | Samples, frequency | Samples, amplitude over the last five cycles |
+|---|---|---|---|
+| tune_low, ss_cold | 346.3 Hz, 83.4 mV | 304.2 to 378.8 Hz | 58.1 to 88.2 mV |
+| tune_low, ff_hot | 627.6 Hz, 114.2 mV | 560.0 to 666.7 Hz | 93.2 to 120.1 mV |
+| tune_high, ss_cold | 1.146 MHz, 75.8 mV | 1.088 to 1.339 MHz | 41.6 to 87.0 mV |
+| tune_high, ff_hot | 1.806 MHz, 138.2 mV | 1.732 to 2.045 MHz | 117.2 to 146.0 mV |
 
 ## Targets not run on the third cut
 
