@@ -88,15 +88,15 @@ cauvo_tune). At vctrl = 0 V the mirror gain K sits at its low clamp, n UT ln N b
 density-ratio replica (N about 3800), and at vctrl = vdd at its high clamp, K = 1. Both ends of the
 range are therefore reached at every corner by driving vctrl to a rail. The frequency at a given
 vctrl in between moves with the corner and the temperature, so the host sets vctrl from the
-frequency that it measures. The 100 kHz setting lies at SET100, as found by thd_100k in the CI
+frequency that it measures. The 100 kHz setting lies at 0.617 V (ff_hot), 0.645 V (tt) and 0.669 V (ss_cold), as found by thd_100k in the CI
 run described under Results, on the extracted core. Every setting testbench finds its vctrl from
 its own DC sweep of cauvo_bias and cauvo_tune and settled probes, runs within 3% of its setting,
 and prints the frequency it ran at and its error (f_hz, f_error_pct).
 
 | vctrl | tt | ss_cold | ff_hot | Under mismatch, ss_cold and ff_hot |
 |---|---|---|---|---|
-| 0 V | 463 Hz | 353 Hz | 641 Hz | 349 to 764 Hz |
-| vdd | 1.449 MHz | 1.168 MHz | 1.803 MHz | 1.119 to 1.996 MHz |
+| 0 V | 454 Hz | 346 Hz | 628 Hz | 304 to 667 Hz |
+| vdd | 1.430 MHz | 1.146 MHz | 1.806 MHz | 1.088 to 2.045 MHz |
 
 These frequencies come from tune_low and tune_high on the extracted core, in the CI run described
 under Results. `signoff sim signoff/cauvo.toml tune_low --corner tt` repeats one of them.
@@ -115,63 +115,93 @@ at tt for the clamp step.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, control voltage at its low end | at most 1000 | 641.05 | Hz | ff_hot | 353.48 | 641.05 | met |
-| Highest frequency, control voltage at its high end | at least 1000000 | 1.1677e+06 | Hz | ss_cold | 1.1677e+06 | 1.8029e+06 | met |
-| Lowest frequency under mismatch, at both extreme corners | at most 1000 | 763.84 | Hz | ff_hot sample 2 | 348.54 | 763.84 | met |
-| Highest frequency under mismatch, at both extreme corners | at least 1000000 | 1.1193e+06 | Hz | ss_cold sample 5 | 1.1193e+06 | 1.9963e+06 | met |
-| THD at 1 kHz | at most -35 | -41.891 | dBc | ff_hot | -44.113 | -41.891 | met |
-| THD at 100 kHz | at most -35 | -41.035 | dBc | ff_hot | -44.57 | -41.035 | met |
-| THD at 1 MHz | at most -35 | -40.079 | dBc | ff_hot | -43.279 | -40.079 | met |
-| Change of the OTA's linear input range over three decades of gm | at most 20 | 9.3256 | % | ss_cold | 9.2836 | 9.3256 | met |
-| Mirror input loop phase margin at minimum input current | at least 55 | 58.862 | deg | ss_cold | 58.862 | 90.95 | met |
-| Mirror input loop phase margin at maximum input current | at least 55 | 58.252 | deg | ss_cold | 58.252 | 67.781 | met |
-| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 | 9.3113 | % | ss_cold | 1.5668 | 9.3113 | met |
-| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 | 3.9707 | nA | ff_hot | 1.141 | 3.9707 | met |
-| Supply current at the 1 MHz setting | at most 140 | 120.18 | uA | tt | 120.18 | 120.18 | met |
-| Quadrature error of the two outputs at the 100 kHz setting | at most 3 | 1.0084 | deg | tt | 1.0084 | 1.0084 | met |
-| Peak output amplitude at the 100 kHz setting | at least 50 | 173 | mV | ss_cold | 173 | 264.44 | met |
-| Time for the bias current to settle within 5% after the supply is switched on | at most 20 | 14.171 | us | ss_cold | 3.9846 | 14.171 | met |
-| Model frequency against the transistor VCO, worst of three control points | at most 5 | 2.1189 | % | ff_hot | 1.0637 | 2.1189 | met |
+| Lowest frequency, control voltage at its low end | at most 1000 | 627.62 | Hz | ff_hot | 346.28 | 627.62 | met |
+| Highest frequency, control voltage at its high end | at least 1000000 | 1.146e+06 | Hz | ss_cold | 1.146e+06 | 1.8057e+06 | met |
+| Lowest frequency under mismatch, at both extreme corners | at most 1000 | 666.72 | Hz | ff_hot sample 4 | 304.18 | 666.72 | met |
+| Highest frequency under mismatch, at both extreme corners | at least 1000000 | 1.0883e+06 | Hz | ss_cold sample 1 | 1.0883e+06 | 2.0447e+06 | met |
+| THD at 1 kHz | at most -35 | -51.608 | dBc | ss_cold | -52.322 | -51.608 | met |
+| THD at 100 kHz | at most -35 | -50.887 | dBc | ff_hot | -52.85 | -50.887 | met |
+| THD at 1 MHz | at most -35 | -49.228 | dBc | ff_hot | -51.17 | -49.228 | met |
+| Change of the OTA's linear input range over three decades of gm | at most 20 | 9.3555 | % | ss_cold | 9.2828 | 9.3555 | met |
+| Mirror input loop phase margin at minimum input current | at least 55 | 75.42 | deg | ss_cold | 75.42 | 86.738 | met |
+| Mirror input loop phase margin at maximum input current | at least 55 | 57.961 | deg | tt | 57.961 | 62.273 | met |
+| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 | 0.22454 | % | ff_hot | 0.059451 | 0.22454 | met |
+| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 | 3.9737 | nA | ff_hot | 1.1411 | 3.9737 | met |
+| Supply current at the 1 MHz setting | at most 140 | 124.42 | uA | tt | 124.42 | 124.42 | met |
+| Quadrature error of the two outputs at the 100 kHz setting | at most 3 | 0.026822 | deg | tt | 0.026822 | 0.026822 | met |
+| Peak output amplitude at the 100 kHz setting | at least 50 | 111.6 | mV | ss_cold | 111.6 | 150.09 | met |
+| Time for the bias current to settle within 5% after the supply is switched on | at most 20 | 17.518 | us | ss_cold | 4.5498 | 17.518 | met |
+| Model frequency against the transistor VCO, worst of three control points | at most 5 | 1.899 | % | ff_hot | 1.359 | 1.899 | met |
 | Failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.064 | ns | tt | 9.064 | 9.064 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2445 | ns | tt | 0.2445 | 0.2445 | met |
-| THD at 10 kHz (stretch) | at most -45 | -41.323 | dBc | ff_hot | -42.782 | -41.323 | missed (stretch) |
-| Lowest frequency at typical (stretch) | at most 100 | 462.79 | Hz | tt | 462.79 | 462.79 | missed (stretch) |
-| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 | 137.3 | mV | ss_cold | 137.3 | 209.7 | met |
-| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 | 147.4 | mV | ss_cold | 147.4 | 289.7 | met |
-| Spread (sigma) of the low clamp step vg2 - vg1o under mismatch | at most 5 | 3.481 | mV | tt, sigma of 8 samples | 3.481 | 3.481 | met |
+| THD at 10 kHz (stretch) | at most -45 | -49.566 | dBc | ss_cold | -50.487 | -49.566 | met (stretch) |
+| Lowest frequency at typical (stretch) | at most 100 | 453.86 | Hz | tt | 453.86 | 453.86 | missed (stretch) |
+| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 | 83.38 | mV | ss_cold | 83.38 | 114.2 | met |
+| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 | 75.77 | mV | ss_cold | 75.77 | 138.2 | met |
+| Spread (sigma) of the low clamp step vg2 - vg1o under mismatch | at most 5 | 2.2704 | mV | tt, sigma of 8 samples | 2.2704 | 2.2704 | met |
+| Largest change of a fitted model parameter against the committed card of its corner | at most 1 | 0 | % | tt | 0 | 0 | met |
 
 The model row compares the Verilog-A model, fitted at each corner, with the transistor VCO on
-the extracted core. The two stretch rows gate nothing. The three planted faults of this
-configuration were caught: two in circuits, among them the slip in the tuning block's unit count
-that moves the model's low clamp, and one in the logic.
+the extracted core, and the card row compares that fit with the committed card. The two stretch
+rows gate nothing, and the 10 kHz one is met. The three planted faults of this configuration were
+caught: two in circuits, among them the slip in the tuning block's unit count that moves the
+model's low clamp, and one in the logic. The run on `signoff/cauvo.toml` gave SIGNOFF PASS, and
 `signoff run signoff/cauvo_ota.toml` gave SIGNOFF PASS: DRC and LVS clean, the C-only extraction,
 the linear range of the drawn core over three decades of gm, and the planted layout fault caught.
-The run on `signoff/cauvo.toml` gave SIGNOFF PASS too.
+`signoff run --release` was not run on this revision, on either configuration, because its whole
+run did not fit beside the design runs; it is still to be run.
 
-The whole CI run took 1801 s of wall time and 204 CPU minutes on eight cores. That is at the
-30-minute aim, and the model bench added about five minutes of it.
+The whole CI run took 1772 s of wall time on eight cores, within the 30-minute aim, and its
+testbenches took 205 CPU minutes, the faults 2.5 minutes of wall time more. For about its first 15
+minutes `make thd-mismatch` ran on five cores of the same machine, so the wall time is, if
+anything, high. The table of each testbench's time, from the spans of its run folders, is printed
+by `python -m measure.bench_times build/signoff/cauvo` at the end of `.ci/run`. Against the CPU
+budget of the plan, the tuning ends take 94 minutes (budget 70), the THD rows 42 (45), the
+oscillation, wake-up, supply and model 42 (40), and the block testbenches and logic 28 (25).
+
+| Testbench | Runs | CPU minutes | Longest run, s |
+|---|---|---|---|
+| tune_high | 19 | 51.5 | 297 |
+| tune_low | 19 | 42.4 | 278 |
+| wakeup | 3 | 16.9 | 352 |
+| model | 3 | 13.9 | 291 |
+| thd_1m | 3 | 13.0 | 277 |
+| linear_range | 3 | 10.3 | 227 |
+| thd_1k | 3 | 10.3 | 226 |
+| thd_10k | 3 | 9.3 | 193 |
+| oscillation | 3 | 9.2 | 196 |
+| thd_100k | 3 | 9.2 | 193 |
+| tune_clamp | 8 | 8.7 | 70 |
+| power_down | 3 | 4.2 | 88 |
+| supply_1m | 1 | 2.1 | 127 |
+| mirror_loop | 3 | 1.8 | 46 |
+| bias_startup | 3 | 1.5 | 31 |
+| sequencer_flow | 1 | 1.1 | 65 |
+| sequencer_tb | 1 | 0.0 | 1 |
+| all | 82 | 205.3 | |
 
 ### Open items
 
-No row of the specification is open. `signoff/pending` lists four aims of the second cut that are
-missed, each with its best figure there. Because that list is not empty, `signoff run --release`
-has not been run.
+No row of the specification is open. `signoff/pending` lists the aims of the third revision of the
+plan that are missed, each with its best figure:
 
-- The amplitude lies at 82 to 370 mV over the corners, settings and mismatch samples instead of
-  85 to 160 mV (tune_low, tune_high and the THD testbenches in the CI run, extracted core; 370 mV
-  also at one crossing of `make crossings`). At ff_hot the net conductance of node I reaches -10%
-  of gm (loop_balance in `make review`), and gmp settles deep in its compression. Every THD row is
-  met with it.
-- At the negative peak the mirror output stack is 121 mV short of 4 UT + 20 mV at the top of the
-  range at ff_hot, and 0.2 mV short at ss_cold (`make headroom`, extracted core).
-- The mirror loop at Iss/2 and K = 1 reaches 31.7 MHz at tt, short of 40 MHz (mirror_loop in the
-  CI run, schematic of the mirror).
-- The mirror loop holds 54.7 degrees at its greatest current at one crossing outside the corners,
-  ss at 1.62 V and 0 C with low resistors and capacitors (mirror_loop in `make crossings`,
-  schematic of the mirror).
+- The top of the range at ff_hot can settle at two amplitudes. From the present preset it
+  settles at 138 mV with the mirror output stack in its room, and from a larger start at 180 mV,
+  where gmo's cascode lacks 30 mV of 4 UT + 20 mV at the negative peak (`make headroom` and
+  tune_high, extracted core).
+- Under mismatch the first cycle after the release lies -27.1 to +11.2% from the preset amplitude,
+  against 10%, because OTA offsets move the centre of the ring (`make wakeup-mismatch`). The
+  wake-up error 200 us later is at most 3.94% there.
+- Under mismatch thd_100k reaches -44.3 dBc at tt and -43.9 dBc at ff_hot, short of the -45 dBc
+  aimed for, from H2 (`make thd-mismatch`). Every nominal THD figure is -49.2 dBc or better.
+- The mirror loop holds 53.9 degrees at its greatest current at ss, 1.62 V, 0 C with low
+  resistors and capacitors, a crossing outside the corners (mirror_loop, schematic of the mirror).
+- The mirror loop is not yet judged on the extraction of a drawn mirror cell.
+- The 100 Hz stretch row: with the simulator's gmin the floor of the node conductance at tt is
+  56 pS, more than the K-scaled net at 100 Hz, so the clamp ratio was not raised (node_leakage).
 
 The output noise of one integrator is an estimate from .noise (`make noise`), in the datasheet.
 

@@ -34,7 +34,7 @@ the Verilog-A model with its parameters fitted at that corner. "The CI run" is t
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vctrl | input, analog | 0 V to vdd | Frequency control. Both rails are valid and give the ends of the range. |
-| out_i | output, analog | vcm with AMPRANGE peak | Sine output, rated for 0.2 pF |
+| out_i | output, analog | vcm with 70 to 150 mV peak | Sine output, rated for 0.2 pF |
 | out_q | output, analog | as out_i | Quadrature output, leading out_i by 90 degrees, rated for 0.2 pF |
 | pd | input, digital | vdd logic | Power-down request, active high. It gates the analog supply at once. |
 | clk | input, digital | vdd logic | Always-on clock, 32.768 kHz, which times the wake-up |
@@ -45,8 +45,10 @@ the Verilog-A model with its parameters fitted at that corner. "The CI run" is t
 
 The common mode is vcm, 0.604 V at ss_cold, 0.644 V at tt and 0.689 V at ff_hot (node runs of the
 model bench in `make model-records`, second cut, extracted core). The peak amplitude lies at
-AMPRANGE over the corners and settings, and at MISMRANGE over the mismatch samples at the ends of
-the range (tune_low, tune_high and the THD testbenches in the CI run, extracted core). The outputs have no buffer. Each one drives its load directly from an integrator node, so the
+70 to 150 mV over the corners and settings, and at 42 to 146 mV over the mismatch samples at the ends of
+the range (tune_low, tune_high and the THD testbenches in the CI run, extracted core). out_q leads out_i by 90.0 degrees at the
+100 kHz setting at every corner (quadrature_phase_deg of the oscillation testbench in the CI run,
+positive when out_q leads). The outputs have no buffer. Each one drives its load directly from an integrator node, so the
 load adds to the integrating capacitance and lowers the frequency. The figures hold for 0.2 pF
 on each output.
 
@@ -104,6 +106,12 @@ THD testbenches found in the CI run, with their frequency error, are below (extr
 written by `python -m measure.datasheet_law`):
 
 <!-- settings begin -->
+| Setting | tt | ss_cold | ff_hot | Spread over the corners, mV |
+|---|---|---|---|---|
+| 1 kHz | 0.410 V (+0.5%) | 0.468 V (+0.5%) | 0.311 V (+0.3%) | 156 |
+| 10 kHz | 0.547 V (+0.5%) | 0.578 V (+0.5%) | 0.507 V (+0.5%) | 71 |
+| 100 kHz | 0.645 V (+0.5%) | 0.669 V (+0.6%) | 0.617 V (+0.5%) | 52 |
+| 1 MHz | 0.809 V (+0.5%) | 0.862 V (+0.5%) | 0.776 V (+0.4%) | 86 |
 <!-- settings end -->
 
 You should therefore set vctrl from a frequency that you measure, for example by counting cycles
@@ -129,33 +137,34 @@ worst of the fixed-seed samples. The margin is that of the worst value in the ro
 <!-- rows begin -->
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst | Margin | View |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, control voltage at its low end | at most 1000 Hz | 462.8 | 353.5 | 641 |  | 359 | extracted core |
-| Highest frequency, control voltage at its high end | at least 1e6 Hz | 1.449e6 | 1.168e6 | 1.803e6 |  | 1.677e5 | extracted core |
-| Lowest frequency under mismatch, at both extreme corners | at most 1000 Hz |  |  |  | 763.8 (ff_hot sample 2) | 236.2 | extracted core |
-| Highest frequency under mismatch, at both extreme corners | at least 1e6 Hz |  |  |  | 1.119e6 (ss_cold sample 5) | 1.193e5 | extracted core |
-| THD at 1 kHz | at most -35 dBc | -42.67 | -44.11 | -41.89 |  | 6.891 | extracted core |
-| THD at 100 kHz | at most -35 dBc | -42.36 | -44.57 | -41.04 |  | 6.035 | extracted core |
-| THD at 1 MHz | at most -35 dBc | -41.14 | -43.28 | -40.08 |  | 5.079 | extracted core |
-| Change of the OTA's linear input range over three decades of gm | at most 20 % | 9.325 | 9.326 | 9.284 |  | 10.67 | extracted core |
-| Mirror input loop phase margin at minimum input current | at least 55 deg | 65.04 | 58.86 | 90.95 |  | 3.862 | schematic |
-| Mirror input loop phase margin at maximum input current | at least 55 deg | 60.71 | 58.25 | 67.78 |  | 3.252 | schematic |
-| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 % | 4.542 | 9.311 | 1.567 |  | 0.6887 | extracted core |
-| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 nA | 1.558 | 1.141 | 3.971 |  | 96.03 | extracted core |
-| Supply current at the 1 MHz setting | at most 140 uA | 120.2 |  |  |  | 19.82 | extracted core |
-| Quadrature error of the two outputs at the 100 kHz setting | at most 3 deg | 1.008 |  |  |  | 1.992 | extracted core |
-| Peak output amplitude at the 100 kHz setting | at least 50 mV | 219.2 | 173 | 264.4 |  | 123 | extracted core |
-| Time for the bias current to settle within 5% after the supply is switched on | at most 20 us | 7.85 | 14.17 | 3.985 |  | 5.829 | schematic |
-| Model frequency against the transistor VCO, worst of three control points | at most 5 % | 1.064 | 1.198 | 2.119 |  | 2.881 | model against the extracted core |
+| Lowest frequency, control voltage at its low end | at most 1000 Hz | 453.9 | 346.3 | 627.6 |  | 372.4 | extracted core |
+| Highest frequency, control voltage at its high end | at least 1e6 Hz | 1.43e6 | 1.146e6 | 1.806e6 |  | 1.46e5 | extracted core |
+| Lowest frequency under mismatch, at both extreme corners | at most 1000 Hz |  |  |  | 666.7 (ff_hot sample 4) | 333.3 | extracted core |
+| Highest frequency under mismatch, at both extreme corners | at least 1e6 Hz |  |  |  | 1.088e6 (ss_cold sample 1) | 8.828e4 | extracted core |
+| THD at 1 kHz | at most -35 dBc | -52.27 | -51.61 | -52.32 |  | 16.61 | extracted core |
+| THD at 100 kHz | at most -35 dBc | -51.9 | -52.85 | -50.89 |  | 15.89 | extracted core |
+| THD at 1 MHz | at most -35 dBc | -50.09 | -51.17 | -49.23 |  | 14.23 | extracted core |
+| Change of the OTA's linear input range over three decades of gm | at most 20 % | 9.317 | 9.355 | 9.283 |  | 10.64 | extracted core |
+| Mirror input loop phase margin at minimum input current | at least 55 deg | 77.82 | 75.42 | 86.74 |  | 20.42 | schematic |
+| Mirror input loop phase margin at maximum input current | at least 55 deg | 57.96 | 58.24 | 62.27 |  | 2.961 | schematic |
+| Amplitude error 200 us after power-down is released, 100 kHz setting | at most 10 % | 0.1973 | 0.05945 | 0.2245 |  | 9.775 | extracted core |
+| Supply current in power-down (binding at ff, 1.98 V, 70 C) | at most 100 nA | 1.558 | 1.141 | 3.974 |  | 96.03 | extracted core |
+| Supply current at the 1 MHz setting | at most 140 uA | 124.4 |  |  |  | 15.58 | extracted core |
+| Quadrature error of the two outputs at the 100 kHz setting | at most 3 deg | 0.02682 |  |  |  | 2.973 | extracted core |
+| Peak output amplitude at the 100 kHz setting | at least 50 mV | 128.5 | 111.6 | 150.1 |  | 61.6 | extracted core |
+| Time for the bias current to settle within 5% after the supply is switched on | at most 20 us | 9.335 | 17.52 | 4.55 |  | 2.482 | schematic |
+| Model frequency against the transistor VCO, worst of three control points | at most 5 % | 1.359 | 1.806 | 1.899 |  | 3.101 | model against the extracted core |
 | Failed checks of the sequencer's self-checking bench | at most 0 | 0 |  |  |  | 0 | RTL |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  |  |  | 0 | RTL |
 | Violations left after routing | at most 0 | 0 |  |  |  | 0 | routed gates |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 9.064 |  |  |  | 9.064 | routed gates |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.2445 |  |  |  | 0.2445 | routed gates |
-| THD at 10 kHz (stretch) | at most -45 dBc (stretch) | -41.65 | -42.78 | -41.32 |  | -3.677 | extracted core |
-| Lowest frequency at typical (stretch) | at most 100 Hz (stretch) | 462.8 |  |  |  | -362.8 | extracted core |
-| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 mV | 176.2 | 137.3 | 209.7 |  | 112.3 | extracted core |
-| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 mV | 210 | 147.4 | 289.7 |  | 122.4 | extracted core |
-| Spread (sigma) of the low clamp step vg2 - vg1o under mismatch | at most 5 mV |  |  |  | 3.481 (tt, sigma of 8 samples) | 1.519 | schematic |
+| THD at 10 kHz (stretch) | at most -45 dBc (stretch) | -49.97 | -49.57 | -50.49 |  | 4.566 | extracted core |
+| Lowest frequency at typical (stretch) | at most 100 Hz (stretch) | 453.9 |  |  |  | -353.9 | extracted core |
+| Amplitude over the last five cycles of the tune_low run, with the low clamp and the rated load | at least 25 mV | 97.63 | 83.38 | 114.2 |  | 58.38 | extracted core |
+| Amplitude over the last five cycles of the tune_high run, with gmp at the top of the range | at least 25 mV | 99.31 | 75.77 | 138.2 |  | 50.77 | extracted core |
+| Spread (sigma) of the low clamp step vg2 - vg1o under mismatch | at most 5 mV |  |  |  | 2.27 (tt, sigma of 8 samples) | 2.73 | schematic |
+| Largest change of a fitted model parameter against the committed card of its corner | at most 1 % | 0 | 0 | 0 |  | 1 | model against the extracted core |
 <!-- rows end -->
 
 The two stretch rows gate nothing.
@@ -164,7 +173,7 @@ The two stretch rows gate nothing.
 
 The THD rows above come from the transistor VCO with the extracted core, over 30 cycles that
 start once the envelope has changed by under 0.5% over ten cycles, at each setting. Every THD
-figure lies between THDRANGE, and the worst is at 1 MHz. Each testbench prints H2 to H5 on both
+figure lies between -52.8 and -49.2 dBc, and the worst is at 1 MHz. Each testbench prints H2 to H5 on both
 outputs. H3 sets the THD at 1 kHz to 100 kHz, and H2 and H3 together at 1 MHz. Because gmp and its
 loss are split over both integrator nodes, the third harmonics of the two halves partly cancel,
 and out_i and out_q lie within about 1 dB of each other. Under mismatch, thd_100k over eight
@@ -200,7 +209,7 @@ less than 1 mV and vbp by about 3 mV, which follows vdda.
 
 The waveform comes from the wakeup testbench of the second cut at tt (`make wakeup-plot`, cauvo_top
 with the sequencer as kit cells, extracted core), which was not made again. 200 us after pd falls
-the amplitude lies within WAKERANGE of its final value over the corners (wake_amplitude in the CI
+the amplitude lies within 0.06% to 0.22% of its final value over the corners (wake_amplitude in the CI
 run), and within 3.94% over eight mismatch samples at ss_cold (`make wakeup-mismatch`).
 The envelope of the
 model from the preset state is below, with 0.08 to 0.20% left at 200 us after the release
@@ -212,7 +221,7 @@ model from the preset state is below, with 0.08 to 0.20% left at 200 us after th
 
 | Condition | Current | Run |
 |---|---|---|
-| Running at the 1 MHz setting, tt | 120.2 uA | supply_1m in the CI run, extracted core |
+| Running at the 1 MHz setting, tt | 124.4 uA | supply_1m in the CI run, extracted core |
 | Power-down, ff_hot (1.98 V, 70 C) | 3.97 nA | power_down in the CI run, extracted core |
 
 ## Output noise
@@ -260,7 +269,7 @@ tt without a card. Use the card of your corner with `.model NAME cauvo_vco_model
 parameters. It uses no events.
 
 At the three control points (vctrl = 0, the middle of the tuning step and vdd) the model agrees
-with the transistor VCO within MODELAGREE (model bench in the CI run, against the extracted core). Use it for frequency and for long runs. Do
+with the transistor VCO within 1.4% at tt, 1.8% at ss_cold and 1.9% at ff_hot (model bench in the CI run, against the extracted core). Use it for frequency and for long runs. Do
 not use it for even-order distortion, for the amplitude to better than about 20%, or for
 anything in power-down.
 

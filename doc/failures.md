@@ -290,6 +290,11 @@ the lag of gmo (about 9 degrees at tt) and the lead of Rz (about 10 degrees), an
 error at the top follows the amplitude error through the compression of gmo. The model is used
 for frequency and long records, and the datasheet says so.
 
+**Card copy stopped by its own check.** The first `make model-cards` on a changed circuit stopped
+after the model runs, because the own row model_card_change failed against the stale committed
+cards and signoff sim exited non-zero. The target now goes on to the copy, which fails by itself
+if a corner wrote no card.
+
 ## Sequencer
 
 **Release timing.** With all three flops on the rising edge, the preset was released at the third
