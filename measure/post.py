@@ -44,9 +44,12 @@ def noise_shares(text):
     within ACCOUNTED_PCT, so a device that the pattern misses cannot go unseen.
     """
     totals = TOTAL_NOISE.findall(text)
-    if len(totals) != 1 or float(totals[0]) <= 0:
+    try:
+        total = float(totals[0]) ** 2 if len(totals) == 1 and float(totals[0]) > 0 else None
+    except ValueError:
+        total = None
+    if total is None:
         raise MeasureError("the summary has no single positive onoise_total")
-    total = float(totals[0]) ** 2
     powers = {}
     for mos, resistor, value in DEVICE_NOISE.findall(text):
         block = (mos or resistor).split(".")[0]

@@ -34,6 +34,8 @@ def test_a_missed_device_or_total_fails():
         noise_shares(SUMMARY.replace("onoise_total = 5.0e-04\n", ""))
     with pytest.raises(MeasureError):
         noise_shares(SUMMARY.replace("nfet_01v8 = 3.0e-04", "nfet_01v8 = 3.0e-0x"))
+    with pytest.raises(MeasureError):
+        noise_shares(SUMMARY.replace("onoise_total = 5.0e-04", "onoise_total = 5.0e-0x"))
 
 
 def test_figures_need_every_point(tmp_path):
