@@ -101,7 +101,8 @@ the replica gate vg1o. Over the middle of the span between the clamps vg2 moves 
 of vctrl (tune_clamp at the four crossings of `make crossings`, schematic of cauvo_bias and
 cauvo_tune). At vctrl = 0 V the mirror gain K sits at its low clamp, n UT ln N below vg1o from a
 density-ratio replica (N about 3800), and at vctrl = vdd at its high clamp, K = 1. Both ends of the
-range are therefore reached at every corner by driving vctrl to a rail. The frequency at a given
+range are therefore reached at every corner by driving vctrl to a rail. Under mismatch at ss_cold
+the ring can stop at the low clamp. The frequency at a given
 vctrl in between moves with the corner and the temperature, so you set vctrl from the frequency
 that you measure (the datasheet gives a procedure). The 100 kHz setting lies at
 <!-- vctrl_100k begin -->0.645 V at tt, 0.669 V at ss_cold and 0.617 V at ff_hot<!-- vctrl_100k end -->,
@@ -119,6 +120,9 @@ described under Results:
 | 0 V | 450 Hz | 345 Hz | 624 Hz | 319 Hz to 717 Hz |
 | vdd | 1.434 MHz | 1.151 MHz | 1.810 MHz | 1.082 MHz to 2.024 MHz |
 <!-- tuning_ends end -->
+
+A mismatch draw at ss_cold can stop oscillating at vctrl = 0 V. The eight samples of the CI run all
+sustain there.
 
 `signoff sim signoff/cauvo.toml tune_low --corner tt` repeats one of them.
 

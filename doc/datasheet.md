@@ -36,7 +36,7 @@ run's folder, and the model records by `make datasheet RECORDS=build/review` aft
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| vctrl | input, analog | 0 V to vdd | Frequency control. Both rails are valid and give the ends of the range. |
+| vctrl | input, analog | 0 V to vdd | Frequency control. vdd gives the top of the range. 0 V gives the bottom at the corners, but under mismatch at ss_cold the ring can stop there, so keep vctrl at or above the 1 kHz setting that you measure. |
 | out_i | output, analog | vcm with <!-- pin_amplitude begin -->82 to 165 mV<!-- pin_amplitude end --> peak | Sine output, rated for 0.2 pF |
 | out_q | output, analog | as out_i | Quadrature output, leading out_i by 90 degrees, rated for 0.2 pF |
 | pd | input, digital | vdd logic | Power-down request, active high. It gates the analog supply at once. |
@@ -72,6 +72,7 @@ The tuning block maps vctrl onto the mirror gate vg2 between two clamps that fol
 gate vg1o, and the mirror gain K sets the transconductance of every OTA. Below about 0.35 V the
 low clamp holds K near its least value, and above about 0.9 V the high clamp holds K = 1, so both
 ends of the range are reached by driving vctrl to a rail at every corner (model curves below).
+Under mismatch at ss_cold the ring can stop at the low clamp.
 Between the clamps the frequency rises by at most the slope below, which is the steepest local
 slope of the law of the card that the model bench fitted at each corner in the CI run (model):
 
@@ -104,6 +105,9 @@ The ends of the range come from tune_low and tune_high in the CI run (extracted 
 | 0 V | 450 Hz | 345 Hz | 624 Hz | 319 Hz to 717 Hz |
 | vdd | 1.434 MHz | 1.151 MHz | 1.810 MHz | 1.082 MHz to 2.024 MHz |
 <!-- tuning_ends end -->
+
+A mismatch draw at ss_cold can stop oscillating at vctrl = 0 V. The eight samples of the CI run all
+sustain there.
 
 ## Setting the frequency
 
