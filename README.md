@@ -102,9 +102,9 @@ of vctrl (tune_clamp at the four crossings of `make crossings`, schematic of cau
 cauvo_tune). At vctrl = 0 V the mirror gain K sits at its low clamp, n UT ln N below vg1o from a
 density-ratio replica (N about 3800), and at vctrl = vdd at its high clamp, K = 1. Both ends of the
 range are therefore reached at every corner by driving vctrl to a rail. Under mismatch at ss_cold
-the ring can stop at the low clamp. The frequency at a given
-vctrl in between moves with the corner and the temperature, so you set vctrl from the frequency
-that you measure (the datasheet gives a procedure). The 100 kHz setting lies at
+the ring can stop at the low clamp. The frequency at a given vctrl in between moves with the
+corner and the temperature, so you set vctrl from the frequency that you measure (the datasheet
+gives a procedure). The 100 kHz setting lies at
 <!-- vctrl_100k begin -->0.645 V at tt, 0.669 V at ss_cold and 0.617 V at ff_hot<!-- vctrl_100k end -->,
 as found by thd_100k in the CI run described under Results, on the extracted core. Every setting
 testbench finds its vctrl from its own DC sweep of cauvo_bias and cauvo_tune and settled probes,
@@ -149,10 +149,10 @@ The run gave SIGNOFF PASS.
 | liberty | n/a | no items | 0 |
 | arcs | n/a | no items | 0 |
 | reference | n/a | no items | 0 |
-| spec | pass | 29 of 29 | 2393 |
+| spec | pass | 29 of 29 | 1438 |
 | rebuilt | n/a | no items | 0 |
 | goals | n/a | no items | 0 |
-| faults | pass | 4 of 4 | 294 |
+| faults | pass | 4 of 4 | 226 |
 <!-- checks end -->
 
 <!-- spec begin -->
@@ -203,47 +203,44 @@ an area of 11,831 um2. `signoff run --release` was not run on this revision, bec
 `signoff/pending` is not empty.
 
 The run folder does not keep the wall time of the whole CI run. `.ci/run` prints it as its last
-line, and for the run above it was 2770 s on eight cores. During that run three mismatch runs of
-`make thd-mismatch` shared the machine, and testbenches whose circuits and decks did not change
-(tune_clamp, power_down, bias_startup and mirror_loop) took 2.1 to 2.9 times their
-span in the CI run of the previous revision, so every span below is high by about that factor.
-The shell's own count of the CPU time of the whole run was 229 minutes. The time of each
-testbench comes from the spans of its run folders (`python -m measure.bench_times
-build/signoff/cauvo`, which `.ci/run` also prints at its end), and the groups of the CPU budget
-add them up:
+line, and for the run above it was 1732 s on eight cores, with nothing else running on the machine.
+The shell's own count of the CPU time of the whole run was 192.7 minutes of user time and 3.3 of
+system time. The time of each testbench comes from the spans of its run folders
+(`python -m measure.bench_times build/signoff/cauvo`, which `.ci/run` also prints at its end),
+and the groups of the CPU budget add them up:
 
 <!-- bench_groups begin -->
 | Group | CPU minutes | Budget, CPU minutes |
 |---|---|---|
-| Tuning ends with their mismatch runs | 76.8 | 50 |
-| THD rows | 80.1 | 40 |
-| Oscillation, wake-up, supply and model | 82.3 | 35 |
-| Block testbenches and logic | 67.6 | 20 |
-| All | 306.7 | 145 |
+| Tuning ends with their mismatch runs | 44.1 | 50 |
+| THD rows | 49.5 | 40 |
+| Oscillation, wake-up, supply and model | 51.2 | 35 |
+| Block testbenches and logic | 40.3 | 20 |
+| All | 185.2 | 145 |
 <!-- bench_groups end -->
 
 <!-- bench_times begin -->
 | Testbench | Runs | CPU minutes | Longest run, s |
 |---|---|---|---|
-| tune_high | 19 | 41.8 | 157 |
-| tune_low | 19 | 35.0 | 188 |
-| model | 3 | 33.1 | 717 |
-| wakeup | 3 | 29.0 | 605 |
-| linear_range | 3 | 25.6 | 602 |
-| thd_1m | 3 | 25.3 | 578 |
-| thd_10k | 3 | 19.1 | 402 |
-| tune_clamp | 8 | 18.7 | 163 |
-| thd_1k | 3 | 18.5 | 423 |
-| thd_100k | 3 | 17.3 | 359 |
-| oscillation | 3 | 16.3 | 356 |
-| power_down | 3 | 11.0 | 249 |
-| bias_startup | 3 | 4.3 | 89 |
-| mirror_loop | 3 | 4.1 | 94 |
-| supply_1m | 1 | 3.9 | 235 |
-| sequencer_flow | 1 | 2.2 | 134 |
-| agc_detector | 3 | 1.7 | 39 |
-| sequencer_tb | 1 | 0.0 | 2 |
-| all | 85 | 306.7 | 717 |
+| tune_high | 19 | 25.8 | 92 |
+| model | 3 | 19.2 | 412 |
+| wakeup | 3 | 18.9 | 385 |
+| tune_low | 19 | 18.3 | 107 |
+| thd_1m | 3 | 16.2 | 387 |
+| linear_range | 3 | 15.8 | 382 |
+| thd_100k | 3 | 11.5 | 236 |
+| thd_1k | 3 | 10.9 | 229 |
+| thd_10k | 3 | 10.9 | 225 |
+| oscillation | 3 | 10.7 | 231 |
+| tune_clamp | 8 | 9.9 | 79 |
+| power_down | 3 | 6.7 | 138 |
+| bias_startup | 3 | 3.2 | 75 |
+| mirror_loop | 3 | 2.6 | 62 |
+| supply_1m | 1 | 2.4 | 145 |
+| sequencer_flow | 1 | 1.3 | 80 |
+| agc_detector | 3 | 0.8 | 18 |
+| sequencer_tb | 1 | 0.0 | 1 |
+| all | 85 | 185.2 | 412 |
 <!-- bench_times end -->
 
 ### Open items
@@ -273,8 +270,8 @@ figure:
   and it is not yet judged on the extraction of a drawn mirror cell.
 - The 100 Hz stretch row: with the simulator's gmin the floor of the node conductance at tt is
   56 pS, more than the K-scaled net at 100 Hz, so the clamp ratio was not raised (node_leakage).
-- The CPU time of the CI run cannot be judged against the plan's 160 minutes from this run, which
-  shared the machine (see above).
+- The CI run's testbenches took 185.2 CPU minutes against the plan's 160, over budget in three of
+  the four groups (see above).
 
 The output noise of one integrator is an estimate from .noise (`make noise`), in the datasheet.
 
